@@ -1,0 +1,67 @@
+# Aarix build and checks
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/aarix.toml
+SEQ := build/seq
+export TMPDIR ?= /tmp
+
+BENCHES := enc pulse inl inject wake power stability bias strip
+
+.PHONY: all tables logic strip check test signoff demo clean $(addprefix bench-,$(BENCHES))
+
+all: logic strip
+
+# gm/ID tables
+tables:
+	$(PYTHON) tools/gmid.py --out tools/gmid
+
+# sequencer: Yosys to kit cells, then a SPICE subcircuit for the power testbench and an Icarus build for d_cosim
+logic: $(SEQ)/sequencer.spice $(SEQ)/sequencer_cosim.vvp
+
+$(SEQ)/sequencer.json $(SEQ)/sequencer.v: rtl/sequencer.sv
+	mkdir -p $(SEQ)
+	yosys -q -l $(SEQ)/yosys.log -p "read_liberty -lib $(LIBERTY); read_slang $<; \
+	  synth -top sequencer -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; stat; \
+	  write_json $(SEQ)/sequencer.json; write_verilog -noattr $(SEQ)/sequencer.v"
+
+$(SEQ)/sequencer.spice: $(SEQ)/sequencer.json tools/spice_netlist.py
+	$(PYTHON) tools/spice_netlist.py $< $(KIT)/spice/sg13g2_stdcell.spice --top sequencer \
+	  --ports "clk rst_n enable test bias_en settle inject ready" --out $@
+
+$(SEQ)/sequencer_cosim.vvp: $(SEQ)/sequencer.v benches/sequencer_cosim.v
+	(echo '`timescale 1ns/10ps'; cat $(SEQ)/sequencer.v) > $(SEQ)/sequencer_gl.v
+	iverilog -g2012 -o $@ -s sequencer_cosim benches/sequencer_cosim.v $(SEQ)/sequencer_gl.v \
+	  $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v 2> $(SEQ)/iverilog.log \
+	  || (cat $(SEQ)/iverilog.log; exit 1)
+
+# strip network of the strip testbench
+strip: build/strip/strip_network.spice
+
+build/strip/strip_network.spice: tools/strip.py
+	$(PYTHON) tools/strip.py --out $@
+
+# one testbench at one corner, e.g. make bench-pulse CORNER=ss_cold
+$(addprefix bench-,$(BENCHES)): bench-%: all
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# typical-corner demonstration of the channel: pulse response, noise and the power-up sequence
+demo: all
+	signoff sim $(CONFIG) pulse --corner tt
+	signoff sim $(CONFIG) enc --corner tt
+	signoff sim $(CONFIG) wake --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build spec

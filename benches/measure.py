@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+"""Figures of the Aarix testbenches from the files and lines that their decks write."""
+
+import argparse
+import cmath
+import math
+import re
+import sys
+from pathlib import Path
+
+Q_ELECTRON = 1.602176634e-19
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(Exception):
+    pass
+
+
+# input files
+
+def read_columns(path, columns):
+    """Rows of floats from an ngspice wrdata file, which has `columns` numbers on every line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} numbers, got {len(words)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: too few rows ({len(rows)})")
+    return rows
+
+
+def read_waveform(path):
+    rows = read_columns(path, 2)
+    times = [row[0] for row in rows]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return times, [row[1] for row in rows]
+
+
+def read_values(path, names):
+    """{name: value} of lines 'name = number' in a log; every name must be there exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})\s*$", line)
+        if match and match[1] in names:
+            if match[1] in found:
+                raise MeasureError(f"{path}: {match[1]} is printed twice")
+            found[match[1]] = float(match[2])
+    if missing := [name for name in names if name not in found]:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+# pulse response
+
+def pulse(times, volts, start, window=2e-6, baseline_span=200e-9):
+    """(amplitude, peaking time) of a positive pulse whose charge arrives at `start`.
+    The baseline is the mean over baseline_span before start; the peak is interpolated by a parabola."""
+    before = [v for t, v in zip(times, volts) if start - baseline_span <= t < start]
+    after = [(t, v) for t, v in zip(times, volts) if start <= t <= start + window]
+    if len(before) < 2 or len(after) < 3:
+        raise MeasureError(f"the waveform does not cover {start:g} s with its baseline and {window:g} s after it")
+    baseline = sum(before) / len(before)
+    index = max(range(len(after)), key=lambda k: after[k][1])
+    if index in (0, len(after) - 1):
+        raise MeasureError(f"no pulse peaks inside the window after {start:g} s")
+    peak_time, peak = after[index]
+    (t0, v0), (t1, v1), (t2, v2) = after[index - 1:index + 2]
+    if t0 < t1 < t2:
+        # parabola through the three samples around the largest
+        denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+        a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
+        b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
+        if a < 0 and t0 <= -b / (2 * a) <= t2:
+            peak_time = -b / (2 * a)
+            peak = v1 + a * (peak_time * peak_time - t1 * t1) + b * (peak_time - t1)
+    amplitude = peak - baseline
+    if amplitude <= 0:
+        raise MeasureError(f"no positive pulse after {start:g} s")
+    return amplitude, peak_time - start
+
+
+def gain_mv_per_fc(amplitude, charge_fc):
+    return amplitude * 1e3 / charge_fc
+
+
+def error_pct(value, reference):
+    if reference == 0:
+        raise MeasureError("the reference amplitude is zero")
+    return abs(value - reference) / abs(reference) * 100
+
+
+def settling_time(times, values, start, tolerance=0.02, final_span=200e-9):
+    """Time from start until the value stays within tolerance of its final value (the mean of the last final_span)."""
+    if times[-1] - final_span <= start:
+        raise MeasureError(f"the waveform ends too soon after {start:g} s to find its final value")
+    tail = [v for t, v in zip(times, values) if t >= times[-1] - final_span]
+    final = sum(tail) / len(tail)
+    if final == 0:
+        raise MeasureError("the final value is zero, so the circuit never started")
+    last_outside = start
+    for t, v in zip(times, values):
+        if t >= start and abs(v - final) > tolerance * abs(final):
+            last_outside = t
+    return last_outside - start
+
+
+# linearity
+
+def inl_pct_fs(charges, amplitudes):
+    """Largest deviation from the least-squares line, as a share of the full-scale amplitude (the largest charge's)."""
+    if len(charges) != len(amplitudes) or len(charges) < 3:
+        raise MeasureError("INL needs three or more charges, each with its amplitude")
+    n = len(charges)
+    mean_q, mean_a = sum(charges) / n, sum(amplitudes) / n
+    spread = sum((q - mean_q) ** 2 for q in charges)
+    if spread == 0:
+        raise MeasureError("INL needs different charges")
+    slope = sum((q - mean_q) * (a - mean_a) for q, a in zip(charges, amplitudes)) / spread
+    offset = mean_a - slope * mean_q
+    full_scale = slope * max(charges) + offset
+    if full_scale <= 0:
+        raise MeasureError("the best-fit line has no positive full scale")
+    return max(abs(a - (slope * q + offset)) for q, a in zip(charges, amplitudes)) / full_scale * 100
+
+
+# noise
+
+def enc_electrons(noise_rms_volts, amplitude_volts, charge_fc):
+    """Equivalent noise charge: output rms noise over the charge gain, in electrons."""
+    if amplitude_volts <= 0 or noise_rms_volts <= 0:
+        raise MeasureError("ENC needs a positive noise and a positive pulse")
+    gain = amplitude_volts / (charge_fc * 1e-15)
+    return noise_rms_volts / gain / Q_ELECTRON
+
+
+def enc_slope(capacitances_pf, encs):
+    """Least-squares slope of ENC against detector capacitance, e/pF."""
+    n = len(capacitances_pf)
+    if n < 2 or n != len(encs):
+        raise MeasureError("the ENC slope needs two or more capacitances")
+    mean_c, mean_e = sum(capacitances_pf) / n, sum(encs) / n
+    spread = sum((c - mean_c) ** 2 for c in capacitances_pf)
+    if spread == 0:
+        raise MeasureError("the ENC slope needs different capacitances")
+    return sum((c - mean_c) * (e - mean_e) for c, e in zip(capacitances_pf, encs)) / spread
+
+
+# stability
+
+def loop_gain(tv, ti):
+    """Middlebrook's combination of the voltage and current return ratios into the loop gain."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin in degrees at the first fall of |T| through 1, with the phase unwrapped from the lowest frequency."""
+    if len(frequencies) != len(gains) or len(gains) < 3:
+        raise MeasureError("the loop gain needs three or more frequencies")
+    if abs(gains[0]) <= 1:
+        raise MeasureError("the loop gain is not above 1 at the lowest frequency")
+    phases, last = [], None
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        if last is not None:
+            phase -= 360 * round((phase - last) / 360)
+        phases.append(phase)
+        last = phase
+    for k in range(1, len(gains)):
+        m0, m1 = abs(gains[k - 1]), abs(gains[k])
+        if m0 > 1 >= m1:
+            share = math.log(m0) / (math.log(m0) - math.log(m1))
+            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
+            return 180 + phase - 360 * round(phases[0] / 360)
+    raise MeasureError("the loop gain never falls through 1")
+
+
+def read_ratio(path):
+    """Frequencies and a complex return ratio from a wrdata file of two vectors, its real and imaginary parts."""
+    rows = read_columns(path, 4)
+    return [row[0] for row in rows], [complex(row[1], row[3]) for row in rows]
+
+
+def loop_margin(tv_path, ti_path):
+    frequencies, tv = read_ratio(tv_path)
+    other, ti = read_ratio(ti_path)
+    if other != frequencies:
+        raise MeasureError(f"{tv_path} and {ti_path} have different frequencies")
+    return phase_margin(frequencies, [loop_gain(v, i) for v, i in zip(tv, ti)])
+
+
+# commands
+
+def run_pulse(arguments):
+    times, volts = read_waveform(arguments.file)
+    amplitude, peaking = pulse(times, volts, arguments.start)
+    print(f"gain_mv_per_fc = {gain_mv_per_fc(amplitude, arguments.charge):.6g}")
+    print(f"peaking_ns = {peaking * 1e9:.6g}")
+
+
+def run_inject(arguments):
+    times, volts = read_waveform(arguments.file)
+    reference, _ = pulse(times, volts, arguments.start)
+    injected, _ = pulse(times, volts, arguments.inject_start)
+    print(f"inj_gain_mv_per_fc = {gain_mv_per_fc(injected, arguments.charge):.6g}")
+    print(f"inj_error_pct = {error_pct(injected, reference):.6g}")
+
+
+def run_wake(arguments):
+    times, volts = read_waveform(arguments.file)
+    early, _ = pulse(times, volts, arguments.early)
+    settled, _ = pulse(times, volts, arguments.late)
+    print(f"gain_mv_per_fc = {gain_mv_per_fc(settled, arguments.charge):.6g}")
+    print(f"wake_error_pct = {error_pct(early, settled):.6g}")
+
+
+def run_startup(arguments):
+    worst = 0.0
+    for path, start, name in ((arguments.release, arguments.release_start, "release"), (arguments.ramp, arguments.ramp_start, "ramp")):
+        times, values = read_waveform(path)
+        time = settling_time(times, values, start, arguments.tolerance)
+        print(f"startup_{name}_us = {time * 1e6:.6g}")
+        worst = max(worst, time)
+    print(f"startup_us = {worst * 1e6:.6g}")
+
+
+def run_snr(arguments):
+    values = read_values(arguments.log, ["amp_central", "noise_central"])
+    if values["amp_central"] <= 0 or values["noise_central"] <= 0:
+        raise MeasureError("the signal-to-noise ratio needs a positive pulse and a positive noise")
+    print(f"snr = {values['amp_central'] / values['noise_central']:.6g}")
+
+
+def run_inl(arguments):
+    charges, amplitudes = [], []
+    for charge in arguments.charges:
+        times, volts = read_waveform(Path(arguments.folder) / f"inl_{charge:g}.txt")
+        amplitude, _ = pulse(times, volts, arguments.start)
+        charges.append(charge)
+        amplitudes.append(amplitude)
+    print(f"inl_pct_fs = {inl_pct_fs(charges, amplitudes):.6g}")
+    print(f"full_scale_mv = {max(amplitudes) * 1e3:.6g}")
+
+
+def run_enc(arguments):
+    names = [f"{kind}_{c:g}pf" for c in arguments.capacitances for kind in ("noise", "amp")]
+    values = read_values(arguments.log, names)
+    encs = [enc_electrons(values[f"noise_{c:g}pf"], values[f"amp_{c:g}pf"], arguments.charge) for c in arguments.capacitances]
+    for c, enc in zip(arguments.capacitances, encs):
+        print(f"enc_{c:g}pf_e = {enc:.6g}")
+    print(f"enc_slope_e_per_pf = {enc_slope(arguments.capacitances, encs):.6g}")
+
+
+def run_stability(arguments):
+    """Files come in pairs, NAME_tv_CASE and NAME_ti_CASE; the worst margin of each loop NAME is its figure."""
+    if len(arguments.files) % 2:
+        raise MeasureError("return ratios come in pairs of files, Tv then Ti")
+    worst = {}
+    for tv_path, ti_path in zip(arguments.files[::2], arguments.files[1::2]):
+        stem = Path(tv_path).name
+        if "_tv_" not in stem or Path(ti_path).name != stem.replace("_tv_", "_ti_"):
+            raise MeasureError(f"{tv_path} and {ti_path} are not a pair NAME_tv_CASE, NAME_ti_CASE")
+        margin = loop_margin(tv_path, ti_path)
+        print(f"pm_{stem.replace('_tv_', '_')} = {margin:.6g}")
+        loop = stem.split("_")[0]
+        worst[loop] = min(worst.get(loop, math.inf), margin)
+    for loop, margin in worst.items():
+        print(f"{loop}_pm_deg = {margin:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("pulse")
+    one.add_argument("file")
+    one.add_argument("--start", type=float, required=True)
+    one.add_argument("--charge", type=float, required=True)
+    one.set_defaults(run=run_pulse)
+    one = commands.add_parser("inject")
+    one.add_argument("file")
+    one.add_argument("--start", type=float, required=True)
+    one.add_argument("--inject-start", type=float, required=True)
+    one.add_argument("--charge", type=float, required=True)
+    one.set_defaults(run=run_inject)
+    one = commands.add_parser("wake")
+    one.add_argument("file")
+    one.add_argument("--early", type=float, required=True)
+    one.add_argument("--late", type=float, required=True)
+    one.add_argument("--charge", type=float, required=True)
+    one.set_defaults(run=run_wake)
+    one = commands.add_parser("startup")
+    one.add_argument("--release", required=True)
+    one.add_argument("--release-start", type=float, required=True)
+    one.add_argument("--ramp", required=True)
+    one.add_argument("--ramp-start", type=float, required=True)
+    one.add_argument("--tolerance", type=float, default=0.02)
+    one.set_defaults(run=run_startup)
+    one = commands.add_parser("snr")
+    one.add_argument("log")
+    one.set_defaults(run=run_snr)
+    one = commands.add_parser("inl")
+    one.add_argument("folder")
+    one.add_argument("--start", type=float, required=True)
+    one.add_argument("--charges", type=float, nargs="+", required=True)
+    one.set_defaults(run=run_inl)
+    one = commands.add_parser("enc")
+    one.add_argument("log")
+    one.add_argument("--capacitances", type=float, nargs="+", required=True)
+    one.add_argument("--charge", type=float, required=True)
+    one.set_defaults(run=run_enc)
+    one = commands.add_parser("stability")
+    one.add_argument("files", nargs="+")
+    one.set_defaults(run=run_stability)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+Aarix supply current: powered down with the clock running, then active, sequencer as kit cells
+.include ../blocks/aarix.spice
+.include ../blocks/channel.spice
+.param vdd=1.2 vddd=1.2
+.options method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vbench bench 0 {vddd}
+
+* digital inputs through kit buffers on the bench supply; enable rises at 0.8 us
+vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 11.5n 25n)
+xbuffer_clk clk clk_drive bench 0 sg13g2_buf_1
+vrst rst_drive 0 pwl(0 0 50n 0 51n {vddd})
+xbuffer_rst rst_n rst_drive bench 0 sg13g2_buf_1
+venable enable_drive 0 pwl(0 0 0.8u 0 0.801u {vddd})
+xbuffer_enable enable enable_drive bench 0 sg13g2_buf_1
+vtest test_drive 0 0
+xbuffer_test test test_drive bench 0 sg13g2_buf_1
+
+vcal vcal_drive 0 0
+rcal vcal_drive vcal 1k
+cdetector in 0 10p
+
+xaarix in out vcal clk rst_n enable test ready vdd vddd 0 aarix
+cload out 0 200f
+cready ready 0 10f
+
+* the input starts at its active level, as after an acquisition
+.ic v(in)={vdd-0.4}
+
+.control
+save i(vdd) i(vddd) v(vdd) v(vddd)
+tran 0.5n 2.5u
+meas tran idd_down avg i(vdd) from=0.3u to=0.8u
+meas tran iddd_down avg i(vddd) from=0.3u to=0.8u
+meas tran idd_active avg i(vdd) from=2.0u to=2.5u
+meas tran iddd_active avg i(vddd) from=2.0u to=2.5u
+meas tran vdd_level avg v(vdd) from=2.0u to=2.5u
+meas tran vddd_level avg v(vddd) from=2.0u to=2.5u
+let pd_current_ua = -(idd_down + iddd_down) * 1e6
+let pd_digital_ua = -iddd_down * 1e6
+let power_mw = -(idd_active * vdd_level + iddd_active * vddd_level) * 1e3
+print pd_current_ua pd_digital_ua power_mw
+.endc
+.end

@@ -1,0 +1,38 @@
+Aarix wake-up: sequencer in Icarus, 4 fC pulses 10 us and 25 us after enable
+.include ../blocks/aarix.spice
+.include ../blocks/channel.spice
+.param vdd=1.2 vddd=1.2
+.param charge=4
+.options method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vbench bench 0 {vddd}
+
+* digital inputs through kit buffers on the bench supply; enable rises at 1 us
+vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 11.5n 25n)
+xbuffer_clk clk clk_drive bench 0 sg13g2_buf_1
+vrst rst_drive 0 pwl(0 0 100n 0 101n {vddd})
+xbuffer_rst rst_n rst_drive bench 0 sg13g2_buf_1
+venable enable_drive 0 pwl(0 0 1u 0 1.001u {vddd})
+xbuffer_enable enable enable_drive bench 0 sg13g2_buf_1
+vtest test_drive 0 0
+xbuffer_test test test_drive bench 0 sg13g2_buf_1
+
+vcal vcal_drive 0 0
+rcal vcal_drive vcal 1k
+
+* detector and 4 fC at 11 us and 26 us
+cdetector in 0 10p
+icharge 0 in pulse(0 {charge*1e-15/10n} 11u 1n 1n 9n 15u)
+
+xaarix in out vcal clk rst_n enable test ready vdd vddd 0 aarix_cosim
+cload out 0 200f
+cready ready 0 10f
+
+.control
+save v(out)
+tran 1n 27.5u 0 5n
+wrdata wake.txt v(out)
+.endc
+.end

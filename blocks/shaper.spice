@@ -1,0 +1,69 @@
+* Aarix shaper: pole-zero-cancelled CR-RC stage and output follower
+
+.subckt shaper csa_out sh_out sh_fb out vgf ib_shaper bias_en vdd vddd vss
+
+* input network
+XRs csa_out a vss rppd w=0.5u l=92.3u
+XC1 a b cap_cmim w=57.7u l=57.7u
+* 25 fingers of the Rf unit device, so Rpz C1 tracks Rf Cf
+XMpz a vgf b vdd sg13_lv_pmos w=25u l=10u ng=25 as=3.9p ad=3.9p ps=10.4u pd=10.4u
+
+* feedback
+XR2 sh_fb b vss rppd w=0.5u l=462.5u
+XC2 sh_fb b cap_cmim w=25.8u l=25.8u
+
+* Pulls b towards vdd so that sh_out rests 0.09 to 0.14 V below b, which keeps
+* the 16 fC peak clear of the load at ff_hot.
+XRb vdd b vss rppd w=0.5u l=1575u
+
+* amplifier
+XMin fold b vdd vdd sg13_lv_pmos w=228u l=0.5u ng=24 as=34.2p ad=34.2p ps=242u pd=242u $ 0.36 uA/um as M1, gm/ID 20, 0.5 um table
+XMsink fold ib_shaper vss vss sg13_lv_nmos w=27u l=1u ng=10 as=4.8p ad=4.05p ps=36u pd=33u $ 100 uA, gm/ID 11.6, 1 um table
+XMcas sh_out vcas fold vss sg13_lv_nmos w=50u l=0.5u ng=10 as=7.5p ad=7.5p ps=56u pd=56u $ 20 uA, gm/ID 26, 0.5 um table
+XMload sh_out pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=10.8p ad=9.6p ps=75u pd=72u $ 20 uA, gm/ID 17, 1 um table
+XCc sh_out vss cap_cmim w=18.24u l=18.24u
+
+* source follower
+XMsf vdd sh_out out vss sg13_lv_nmos w=100u l=0.5u ng=10 as=18p ad=15p ps=124u pd=106u $ 20 uA, gm/ID 28, 0.5 um table
+XMfsink out sink_bias sink_foot vss sg13_lv_nmos w=40u l=2u ng=8 as=6.6p ad=6p ps=48.6u pd=44u $ gm/ID 18 for a 0.11 V knee at ss_cold, 2 um table
+* While powered down sh_out follows b to vdd and out rises to about 1.2 V. The
+* footer stacks a second off device under the sink, which alone leaks about
+* 0.45 uA at ff_hot. A switch in the follower drain does not help, because the
+* full supply then sits across the follower gate and tunnels as much.
+XMfoot sink_foot enable_vdd vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.5p ps=14.6u pd=11u
+
+* bias from ib_shaper
+XMref ib_shaper ib_shaper vss vss sg13_lv_nmos w=2.5u l=1u as=0.75p ad=0.75p ps=5.6u pd=5.6u $ 4 uA/um, 0.36 V at tt and 0.33 V at ff_hot
+XMpleg pbias ib_shaper vss vss sg13_lv_nmos w=0.95u l=2u as=0.29p ad=0.29p ps=2.5u pd=2.5u
+XMpdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMsleg sink_bias pbias vdd vdd sg13_lv_pmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMsdiode sink_bias sink_bias vss vss sg13_lv_nmos w=5u l=2u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XMcleg vcas pbias vdd vdd sg13_lv_pmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* Replica of the cascode at its own density over 2.5 uA into 92 kOhm, so fold
+* sits near 0.25 V at every corner.
+XMcdiode vcas vcas fold_replica vss sg13_lv_nmos w=5u l=0.5u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XRfold fold_replica vss vss rppd w=0.5u l=181u
+
+* power-down ties
+XMtie b enable_vdd vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMnoff ib_shaper enable_vdd_b vss vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMpoff pbias enable_vdd vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* level shifter to vdd
+XMinvp bias_en_b bias_en vddd vddd sg13_lv_pmos w=1u l=0.3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMinvn bias_en_b bias_en vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMls1 enable_vdd_b bias_en vss vss sg13_lv_nmos w=2u l=0.3u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMls2 enable_vdd bias_en_b vss vss sg13_lv_nmos w=2u l=0.3u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMls3 enable_vdd_b enable_vdd vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMls4 enable_vdd enable_vdd_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* wire loads
+cw_a a vss 10f
+cw_b b vss 10f
+cw_fold fold vss 10f
+cw_sh_out sh_out vss 20f
+cw_sh_fb sh_fb vss 10f
+cw_out out vss 30f
+cw_ib_shaper ib_shaper vss 20f
+
+.ends shaper

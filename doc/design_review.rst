@@ -1,0 +1,135 @@
+Aarix design review
+===================
+
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and who read only the
+specification and the plan. Each finding below came with a concrete failing case. The plan was fixed for every
+finding, and no limit of the specification was eased. A second reading of the revised plan added the cases S1 to S3.
+
+The last column names the testbench or run that covers each finding. "Runs" says whether that testbench exists in
+this tree and is run by ``signoff run`` at the three corners; a finding whose testbench is not built yet is on the
+pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - R1
+     - A differential PMOS input pair at 700 uA reaches 500 to 600 e at 10 pF, because the kit's PMOS has a
+       white-noise factor near 1.4 and a 1/f corner above 1 MHz, and both devices of a pair add their noise.
+     - blocks enc_10pf
+     - One wide common-source PMOS input with a matched replica at 1/16 of its current.
+     - enc testbench; gm/ID tables with the noise factor and the 1/f corner (``tools/gmid.py``)
+     - yes
+   * - R2
+     - The shaper amplifier carried the unshaped step, clipping above 9 fC at ss_cold (INL 6 to 7%).
+     - blocks inl
+     - Rs in series with C1 and Rpz forms the second pole ahead of the amplifier.
+     - inl testbench at every corner, with the sh_out peak at 16 fC printed
+     - yes
+   * - R3
+     - With vref at 0.45 V the folded stack ran out of headroom at 16 fC.
+     - blocks inl
+     - csa_out rests at vdd minus Vsg of the input; sink and cascode sized for a floor near 0.3 V.
+     - inl testbench, with the csa_out minimum at 16 fC printed
+     - yes
+   * - R4
+     - At ff_hot the clocked synchroniser alone drew 2.7 to 3.7 uA in power-down.
+     - blocks powerdown_current
+     - Flops clocked through sg13g2_lgcp_1, which stops in power-down; analog leakage capped at 2 uA.
+     - power testbench with the clock running through power-down
+     - yes
+   * - R5
+     - Peaking time reached 320 to 332 ns at ss_cold.
+     - risk peaking_time
+     - Both time constants set to 235 ns.
+     - pulse testbench at every corner
+     - yes
+   * - R6
+     - The charge amplifier loop had 40 to 45 degrees at 0 pF.
+     - risk csa_stability
+     - At least 1 pF of cap_cmim on csa_out.
+     - stability testbench at 0, 10 and 20 pF
+     - yes
+   * - R7
+     - A 10 ns low pulse on enable between clock edges left the channel powered down with enable high.
+     - risk logic_bench, wake_up
+     - A low enable clears the synchroniser and every state flop asynchronously.
+     - logic testbench case with a 10 ns low pulse on enable
+     - no (pending)
+   * - R8
+     - A lumped alpha + beta*Cd model predicts the central-strip ENC 22 to 24% low.
+     - blocks model_agreement
+     - The model runs the paper's amplifier model on the same generated strip network.
+     - model testbench at typical
+     - no (pending)
+   * - R9
+     - The detector alone limits the central-strip signal-to-noise to about 55; the plan reaches about 30.
+     - stretch snr_strip
+     - None within 1.5 mW; printed as unmet.
+     - strip testbench at typical
+     - yes
+   * - R10
+     - A transistor-level sequencer in the wake testbench would take about 40 minutes a corner.
+     - blocks CI time
+     - The wake testbench runs the gate-level netlist in Icarus through d_cosim; a short power testbench
+       runs the kit cells at transistor level.
+     - CI log times of the wake and power testbenches
+     - yes
+   * - R11
+     - ENC slope with the pair was 27 to 41 e/pF.
+     - stretch enc_slope
+     - The single input; printed.
+     - enc testbench at typical
+     - yes
+   * - R12
+     - At ff_hot a short folding sink and M1's gate current pushed ENC to 415 to 480 e.
+     - blocks enc_10pf at ff_hot
+     - A long sink sized for noise; M1's gate current kept well under what Rf can carry.
+     - enc testbench at ff_hot; gate current in the gm/ID tables
+     - yes
+   * - R13
+     - After acquisition at ff_hot the floating input kept M1 on and the long sink leaked 2.6 to 6.3 uA.
+     - blocks powerdown_current
+     - PMOS ties of csa_in and node B to vdd while powered down; an NMOS in the settle switch.
+     - power testbench with csa_in started at its active level
+     - yes
+   * - R14
+     - sh_out at ff_hot peaked 0.15 V below vdd, where a cascoded load loses its gain.
+     - risk inl at ff_hot
+     - 800 kOhm from B to vdd lowers sh_out; a wide uncascoded load; a follower of L 0.5 um or more.
+     - inl testbench at ff_hot, with the sh_out peak at 16 fC printed
+     - yes
+   * - R15
+     - The power testbench ran past the 3.2 us where a probe of kit cells stopped.
+     - risk CI time
+     - About 2.5 us, gear integration and reltol=1e-4 in the power and wake testbenches.
+     - CI log time; power testbench at every corner
+     - yes
+   * - S1
+     - The power-down tie of csa_in to vdd moves the input by 0.2 to 0.4 V at wake-up. On a real strip with a
+       10 MOhm bias resistor the implant follows through the coupling capacitor and returns tens of nA for about
+       a millisecond, far more than the triode Rf can carry, so the charge amplifier saturates.
+     - blocks wake_up on a strip
+     - Not fixed yet. One fix holds csa_in at its active level while powered down with a microamp replica and
+       cuts M1's current with a switch in series with the folding sink.
+     - a wake case on the strip network
+     - no (pending)
+   * - S2
+     - With the settle switch closed the feedback is nearly unity and the crossover moves up, where the cascode
+       pole and the switch resistance may leave little margin.
+     - risk csa_stability
+     - The settle-closed loop at 0, 10 and 20 pF is part of the worst-case csa_pm_deg.
+     - stability testbench
+     - yes
+   * - S3
+     - With vddd at 1.08 V and vdd at 1.32 V, a PMOS tie on vdd driven from vddd leaks far more than Rf carries.
+     - blocks function at split supplies
+     - Every PMOS switch on vdd is driven through a level shifter supplied from vdd.
+     - a wake case at vdd 1.32 V, vddd 1.08 V and 85 C
+     - no (pending)

@@ -1,0 +1,194 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+TAU = 250e-9
+
+
+def crrc(amplitude, start, baseline=0.4, step=2e-9, stop=4e-6, sign=1):
+    times = [k * step for k in range(int(stop / step))]
+    volts = []
+    for t in times:
+        x = (t - start) / TAU
+        volts.append(baseline + (sign * amplitude * x * math.exp(1 - x) if x > 0 else 0.0))
+    return times, volts
+
+
+def write_waveform(path, times, volts):
+    path.write_text("".join(f" {t:.9e}  {v:.9e} \n" for t, v in zip(times, volts)))
+
+
+def test_pulse_amplitude_and_peaking_time():
+    times, volts = crrc(0.032, 1e-6)
+    amplitude, peaking = measure.pulse(times, volts, 1e-6)
+    assert amplitude == pytest.approx(0.032, rel=1e-3)
+    assert peaking == pytest.approx(TAU, abs=1e-9)
+    assert measure.gain_mv_per_fc(amplitude, 4) == pytest.approx(8.0, rel=1e-3)
+
+
+def test_pulse_of_wrong_sign_fails():
+    times, volts = crrc(0.032, 1e-6, sign=-1)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(times, volts, 1e-6)
+
+
+def test_pulse_outside_the_waveform_fails():
+    times, volts = crrc(0.032, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(times, volts, 10e-6)
+
+
+def test_inl_of_a_line_is_zero_and_a_bump_is_found():
+    charges = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert measure.inl_pct_fs(charges, [2 * q + 0.1 for q in charges]) == pytest.approx(0, abs=1e-9)
+    bumped = [0.0, 1.0, 2.5, 3.0, 4.0]
+    assert measure.inl_pct_fs(charges, bumped) == pytest.approx(0.4 / 4.1 * 100, rel=1e-6)
+
+
+def test_inl_needs_three_points():
+    with pytest.raises(measure.MeasureError):
+        measure.inl_pct_fs([1.0, 2.0], [1.0, 2.0])
+
+
+def test_enc_known_answer():
+    # 1 mV rms at 8 mV/fC is 0.125 fC, 780 electrons
+    assert measure.enc_electrons(1e-3, 0.032, 4) == pytest.approx(780.19, rel=1e-4)
+
+
+def test_enc_slope_in_both_orders():
+    assert measure.enc_slope([0, 10, 20], [300, 400, 500]) == pytest.approx(10)
+    assert measure.enc_slope([20, 10, 0], [500, 400, 300]) == pytest.approx(10)
+    assert measure.enc_slope([0, 10, 20], [500, 400, 300]) == pytest.approx(-10)
+
+
+def two_pole(frequency, dc=1000.0, first=1e3, second=1e6):
+    s = 1j * frequency
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def analytic_margin(dc=1000.0, first=1e3, second=1e6):
+    low, high = first, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(two_pole(middle, dc, first, second)) > 1 else (low, middle)
+    return 180 + math.degrees(cmath.phase(two_pole(low, dc, first, second)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequencies = [10 ** (k / 40) for k in range(0, 401)]
+    gains = [two_pole(f) for f in frequencies]
+    assert measure.phase_margin(frequencies, gains) == pytest.approx(analytic_margin(), abs=0.5)
+    # about 52 degrees; a factor of two in the second pole moves it by over 10
+    assert analytic_margin() < analytic_margin(second=2e6) - 10
+
+
+def test_middlebrook_recovers_the_loop_gain():
+    for ratio in (0.01, 0.3, 3.0):
+        for f in (1e3, 1e6, 1e8):
+            loop = two_pole(f)
+            tv = loop * (1 + ratio) + ratio
+            ti = loop * (1 + 1 / ratio) + 1 / ratio
+            assert measure.loop_gain(tv, ti) == pytest.approx(loop, rel=1e-9)
+
+
+def write_ratios(folder, case, dc, second):
+    tv_lines, ti_lines = [], []
+    for k in range(0, 401):
+        f = 10 ** (k / 40)
+        loop = two_pole(f, dc=dc, second=second)
+        tv, ti = loop * 1.5 + 0.5, loop * 3 + 2
+        tv_lines.append(f"{f:e} {tv.real:e} {f:e} {tv.imag:e}\n")
+        ti_lines.append(f"{f:e} {ti.real:e} {f:e} {ti.imag:e}\n")
+    (folder / f"csa_open_tv_{case}").write_text("".join(tv_lines))
+    (folder / f"csa_open_ti_{case}").write_text("".join(ti_lines))
+    return [str(folder / f"csa_open_tv_{case}"), str(folder / f"csa_open_ti_{case}")]
+
+
+def test_stability_reports_the_worst_loop_in_either_order(tmp_path, capsys):
+    good_files = write_ratios(tmp_path, "0", 1000, 4e6)
+    poor_files = write_ratios(tmp_path, "20", 1000, 1e6)
+    good, poor = analytic_margin(second=4e6), analytic_margin(second=1e6)
+    for files in (good_files + poor_files, poor_files + good_files):
+        assert measure.main(["stability", *files]) == 0
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+        assert float(lines["csa_pm_deg"]) == pytest.approx(poor, abs=0.5)
+        assert float(lines["pm_csa_open_0"]) == pytest.approx(good, abs=0.5)
+
+
+def test_stability_files_must_pair(tmp_path):
+    files = write_ratios(tmp_path, "0", 1000, 4e6)
+    assert measure.main(["stability", files[0]]) == 1
+    assert measure.main(["stability", files[1], files[0]]) == 1
+
+
+def test_wake_error_and_gain(tmp_path, capsys):
+    times, early = crrc(0.0291, 11e-6, stop=28e-6, step=5e-9)
+    _, late = crrc(0.030, 26e-6, stop=28e-6, step=5e-9, baseline=0.0)
+    write_waveform(tmp_path / "wake.txt", times, [a + b for a, b in zip(early, late)])
+    assert measure.main(["wake", str(tmp_path / "wake.txt"), "--early", "11e-6", "--late", "26e-6", "--charge", "4"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["gain_mv_per_fc"]) == pytest.approx(7.5, rel=2e-3)
+    assert float(lines["wake_error_pct"]) == pytest.approx(3.0, abs=0.05)
+
+
+def test_enc_command_reads_its_log(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("noise_0pf = 5e-4\namp_0pf = 0.032\nnoise_10pf = 1e-3\namp_10pf = 0.032\nnoise_20pf = 1.5e-3\namp_20pf = 0.032\n")
+    assert measure.main(["enc", str(log), "--capacitances", "0", "10", "20", "--charge", "4"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["enc_10pf_e"]) == pytest.approx(780.19, rel=1e-4)
+    assert float(lines["enc_slope_e_per_pf"]) == pytest.approx(39.01, rel=1e-3)
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    assert measure.main(["pulse", str(tmp_path / "absent.txt"), "--start", "1e-6", "--charge", "4"]) == 1
+    (tmp_path / "garbled.txt").write_text("0 0.4\n1e-9 0.4\n2e-9 oops\n3e-9 0.4\n")
+    assert measure.main(["pulse", str(tmp_path / "garbled.txt"), "--start", "1e-6", "--charge", "4"]) == 1
+    (tmp_path / "short.log").write_text("noise_0pf = 5e-4\namp_0pf = 0.032\n")
+    assert measure.main(["enc", str(tmp_path / "short.log"), "--capacitances", "0", "10", "--charge", "4"]) == 1
+    (tmp_path / "twice.log").write_text("noise_0pf = 5e-4\nnoise_0pf = 6e-4\namp_0pf = 0.032\n")
+    assert measure.main(["enc", str(tmp_path / "twice.log"), "--capacitances", "0", "--charge", "4"]) == 1
+
+
+def exponential(start, tau, final, stop, step=1e-9):
+    times = [k * step for k in range(int(stop / step))]
+    return times, [final * (1 - math.exp(-(t - start) / tau)) if t > start else 0.0 for t in times]
+
+
+def test_settling_time_of_an_exponential():
+    # within 2% after ln(50) time constants
+    times, values = exponential(1e-6, 100e-9, 10e-6, 3e-6)
+    assert measure.settling_time(times, values, 1e-6) == pytest.approx(100e-9 * math.log(50), abs=2e-9)
+    times, values = exponential(1e-6, 200e-9, 10e-6, 4e-6)
+    assert measure.settling_time(times, values, 1e-6) == pytest.approx(200e-9 * math.log(50), abs=2e-9)
+
+
+def test_startup_reports_the_slower_case_in_either_order(tmp_path, capsys):
+    fast = exponential(1e-6, 100e-9, 10e-6, 3e-6)
+    slow = exponential(1e-6, 300e-9, 10e-6, 4e-6)
+    write_waveform(tmp_path / "fast.txt", *fast)
+    write_waveform(tmp_path / "slow.txt", *slow)
+    for release, ramp in (("fast.txt", "slow.txt"), ("slow.txt", "fast.txt")):
+        assert measure.main(["startup", "--release", str(tmp_path / release), "--release-start", "1e-6",
+                             "--ramp", str(tmp_path / ramp), "--ramp-start", "1e-6"]) == 0
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+        assert float(lines["startup_us"]) == pytest.approx(0.3 * math.log(50), abs=0.003)
+
+
+def test_a_reference_that_never_starts_fails(tmp_path):
+    times = [k * 1e-9 for k in range(3000)]
+    write_waveform(tmp_path / "dead.txt", times, [0.0] * len(times))
+    assert measure.main(["startup", "--release", str(tmp_path / "dead.txt"), "--release-start", "1e-6",
+                         "--ramp", str(tmp_path / "dead.txt"), "--ramp-start", "1e-6"]) == 1
+
+
+def test_snr(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("amp_central = 0.03\nnoise_central = 0.001\n")
+    assert measure.main(["snr", str(tmp_path / "run.log")]) == 0
+    assert capsys.readouterr().out.strip() == "snr = 30"

@@ -1,0 +1,50 @@
+# Design failures
+
+Each entry is a failure met while building Aarix, with its cause and its fix. Figures come from the run named in
+the entry.
+
+## Bias
+
+- **Start-up never let go.** The start-up pull-up (0.15/10 um) was stronger than its detector, so it kept forcing
+  about 8 uA into the reference. Fixed by making the detector a copy of the reference's NMOS diode and lengthening
+  the pull-up to 0.15/20 um.
+- **Beta-multiplier current spread by -30% and +42% over the corners.** The rppd corner and temperature move a plain
+  beta multiplier the same way. Fixed by adding a branch that puts one NMOS Vgs across a second rppd (a current
+  that falls with temperature) and mixing 36% and 64% of the two at the outputs, which holds both outputs within 2%
+  of 10 uA.
+- **Weak-inversion mirror ratios off by 2.7 times at ff_hot.** The diode and the sink had different lengths, so
+  their thresholds differed. Fixed by building every ratio from series and parallel units of one length.
+- **NMOS clamps on vgf leaked 0.5 to 3.6 nA at ff_hot,** as much as the 1 nA unit current. Fixed by removing every
+  clamp from vgf; in power-down the sink itself holds vgf low.
+- **A PMOS switch in the beta branch nearly turned off at ss_cold,** with its source at 0.5 V, and the outputs fell
+  by 28%. Fixed with an NMOS switch.
+- **A one-unit vgf generator at 1 nA took over 40 us to settle** against the gates of 26 Rf units. Fixed by 16 units
+  in parallel at 16 nA, which keeps the same gate voltage and settles within 2 mV in about 7.5 us.
+- **An estimated 1 uA of power-down leakage** through the 80/1 um beta-multiplier device with vdd on its drain.
+  Fixed by cutting its drain with a switch; the block then draws 71 nA powered down at ff_hot.
+- **A deck parameter named `ln`** collides with ngspice's function of that name and breaks every kit MOS model.
+
+## Shaper
+
+- **Kit devices with M, R and C prefixes** are refused, because the kit's devices are subcircuits. Every kit
+  instance uses an X prefix.
+- **Reference diode in deep weak inversion (gate at 0.25 V).** Its current density was misread by ten times from a
+  sweep. Fixed with a 2.5/1 um diode at 4 uA/um, whose gate sits at 0.33 to 0.46 V over the corners.
+- **Load current 64% high.** Short (0.5 um) NMOS mirrors in weak inversion with unequal drain voltages. Fixed with
+  moderate-inversion mirrors of 1 to 2 um.
+- **Follower sink at its knee at ss_cold (out 0.152 V, knee 0.150 V).** Its gate shared the reference's level.
+  Fixed with a separate weak-inversion sink bias and a 100/0.5 um follower, which leaves 73 mV of margin.
+- **Follower current spread 13 to 35 uA over the corners,** from a narrow mirror leg. Fixed with a longer leg and
+  2 um sinks, which give 16 to 25 uA.
+- **Power-down current 0.65 uA at ff_hot.** With sh_out at vdd the follower's sink leaked; a drain switch left
+  0.16 uA of gate tunnelling through the follower. Fixed with an NMOS footer under the sink (0.24 uA).
+
+## Sequencer and testbenches
+
+- **The sequencer counted 13 cycles instead of 120 in the wake testbench.** The analog-to-digital bridge into
+  d_cosim had an undefined band between 0.4 and 0.8 V, so every clock edge passed through X, and the kit's Verilog
+  models take a move into or out of X as an edge. Fixed by one switching threshold at vddd/2 with no band; the
+  gate-level netlist then gives 120 and 320 cycles, as the RTL does.
+- **"Timestep too small" on the clock buffer of the power testbench** at 1.0 us, with gear and reltol=1e-4
+  already set (the same stop as the probe in the plan). Fixed by adding a 1 TOhm shunt on every node
+  (rshunt=1e12), which lets the run pass the clock edge where it stopped.
