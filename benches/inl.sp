@@ -32,7 +32,8 @@ foreach q 0.5 1 2 4 8 12 16
   alterparam charge=$q
   reset
   tran 1n 3u 0 2n
-  wrdata inl_$q.txt v(out)
+  set waveform = inl_{$q}.txt
+  wrdata $waveform v(out)
 end
 meas tran sh_out_16fc_v max v(xchannel.sh_out) from=1u to=3u
 meas tran csa_out_16fc_v min v(xchannel.csa_out) from=1u to=3u

@@ -10,7 +10,9 @@ vddd vddd 0 {vddd}
 vbench bench 0 {vddd}
 
 * digital inputs through kit buffers on the bench supply; enable rises at 1 us
-vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 11.5n 25n)
+* The clock stops after 420 cycles (10.5 us), 1.5 us after ready. From ready on the sequencer gates its own
+* clock, and every bench clock edge costs the run about 0.1 s.
+vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 11.5n 25n 420)
 xbuffer_clk clk clk_drive bench 0 sg13g2_buf_1
 vrst rst_drive 0 pwl(0 0 100n 0 101n {vddd})
 xbuffer_rst rst_n rst_drive bench 0 sg13g2_buf_1
@@ -31,6 +33,9 @@ cload out 0 200f
 cready ready 0 10f
 
 .control
+* ngspice drops trtol to 1 when XSPICE devices are present. We set it back to the default of 7, which the
+* other testbenches use, to keep the run well under 10 minutes.
+set xtrtol=7
 save v(out)
 tran 1n 27.5u 0 5n
 wrdata wake.txt v(out)

@@ -3,18 +3,18 @@
 .subckt shaper csa_out sh_out sh_fb out vgf ib_shaper bias_en vdd vddd vss
 
 * input network
-XRs csa_out a vss rppd w=0.5u l=92.3u
+XRs csa_out a vss rppd w=0.5u l=83u
 XC1 a b cap_cmim w=57.7u l=57.7u
 * 25 fingers of the Rf unit device, so Rpz C1 tracks Rf Cf
 XMpz a vgf b vdd sg13_lv_pmos w=25u l=10u ng=25 as=3.9p ad=3.9p ps=10.4u pd=10.4u
 
 * feedback
-XR2 sh_fb b vss rppd w=0.5u l=462.5u
-XC2 sh_fb b cap_cmim w=25.8u l=25.8u
+XR2 sh_fb b vss rppd w=0.5u l=600u
+XC2 sh_fb b cap_cmim w=21.5u l=21.5u
 
 * Pulls b towards vdd so that sh_out rests 0.09 to 0.14 V below b, which keeps
 * the 16 fC peak clear of the load at ff_hot.
-XRb vdd b vss rppd w=0.5u l=1575u
+XRb vdd b vss rppd w=0.5u l=2040u
 
 * amplifier
 XMin fold b vdd vdd sg13_lv_pmos w=228u l=0.5u ng=24 as=34.2p ad=34.2p ps=242u pd=242u $ 0.36 uA/um as M1, gm/ID 20, 0.5 um table
