@@ -7,6 +7,8 @@ Aarix bias start-up from power-down release and from a supply ramp
 .param vdd=1.2 vddd=1.2
 * ramp=0: supplies steady, bias_en rises at 2 us; ramp=1: supplies ramp from 0 in 1 us with bias_en high
 .param ramp=0 release=2u
+* Gear integration, because trapezoidal steps rang by 20% on the ammeter current at ss_cold.
+.options method=gear
 
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 vddd vddd 0 pwl(0 {vddd*(1-ramp)} 1u {vddd})

@@ -49,6 +49,8 @@ meas tran top_neighbour max v(out4) from=1u to=3u
 let amp_central = top_central - base_central
 let amp_neighbour = top_neighbour - base_neighbour
 print amp_central amp_neighbour
+* The noise run needs its own vectors in the save list, or it stops with no data saved.
+save onoise_spectrum inoise_spectrum onoise_total inoise_total
 noise v(out5) icharge dec 20 100 1g
 let noise_central = onoise_total
 print noise_central
