@@ -29,7 +29,7 @@ xbias vrep vgf ib_core_out ib_shaper_out bias_en vdd vddd 0 bias
 vmeter_core ib_core_out ib_core 0
 vmeter_shaper ib_shaper_out ib_shaper 0
 xcore in csa_out csa_out vcal vrep vgf ib_core bias_en settle inject vdd vddd 0 core
-xshaper csa_out sh_out sh_out out vgf ib_shaper bias_en vdd vddd 0 shaper
+xshaper csa_out sh_out sh_out out vgf ib_shaper bias_en settle vdd vddd 0 shaper
 cload out 0 200f
 
 .control

@@ -3,7 +3,7 @@
 .subckt channel in out vcal bias_en settle inject vdd vddd vss
 xbias vrep vgf ib_core ib_shaper bias_en vdd vddd vss bias
 xcore in csa_out csa_out vcal vrep vgf ib_core bias_en settle inject vdd vddd vss core
-xshaper csa_out sh_out sh_out out vgf ib_shaper bias_en vdd vddd vss shaper
+xshaper csa_out sh_out sh_out out vgf ib_shaper bias_en settle vdd vddd vss shaper
 
 * wire loads between the blocks, about 100 um of Metal2 each
 cw_csa_out csa_out vss 10f

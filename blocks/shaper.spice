@@ -1,10 +1,10 @@
 * Aarix shaper: pole-zero-cancelled CR-RC stage and output follower
 
-.subckt shaper csa_out sh_out sh_fb out vgf ib_shaper bias_en vdd vddd vss
+.subckt shaper csa_out sh_out sh_fb out vgf ib_shaper bias_en settle vdd vddd vss
 
 * input network
-XRs csa_out a vss rppd w=0.5u l=83u
-XC1 a b cap_cmim w=57.7u l=57.7u
+XRs csa_out a vss rppd w=0.5u l=94.3u
+XC1 a b cap_cmim w=54.1u l=54.1u
 * 25 fingers of the Rf unit device, so Rpz C1 tracks Rf Cf
 XMpz a vgf b vdd sg13_lv_pmos w=25u l=10u ng=25 as=3.9p ad=3.9p ps=10.4u pd=10.4u
 
@@ -18,7 +18,7 @@ XRb vdd b vss rppd w=0.5u l=2040u
 
 * amplifier
 XMin fold b vdd vdd sg13_lv_pmos w=228u l=0.5u ng=24 as=34.2p ad=34.2p ps=242u pd=242u $ 0.36 uA/um as M1, gm/ID 20, 0.5 um table
-XMsink fold ib_shaper vss vss sg13_lv_nmos w=27u l=1u ng=10 as=4.8p ad=4.05p ps=36u pd=33u $ 100 uA, gm/ID 11.6, 1 um table
+XMsink fold sink_gate vss vss sg13_lv_nmos w=27u l=1u ng=10 as=4.8p ad=4.05p ps=36u pd=33u $ 100 uA, gm/ID 11.6, 1 um table
 XMcas sh_out vcas fold vss sg13_lv_nmos w=50u l=0.5u ng=10 as=7.5p ad=7.5p ps=56u pd=56u $ 20 uA, gm/ID 26, 0.5 um table
 XMload sh_out pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=10.8p ad=9.6p ps=75u pd=72u $ 20 uA, gm/ID 17, 1 um table
 XCc sh_out vss cap_cmim w=18.24u l=18.24u
@@ -33,6 +33,12 @@ XMfsink out sink_bias sink_foot vss sg13_lv_nmos w=40u l=2u ng=8 as=6.6p ad=6p p
 XMfoot sink_foot enable_vdd vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.5p ps=14.6u pd=11u
 
 * bias from ib_shaper
+* The sink gate is filtered at 6.4 kHz, because the noise of the bias block reaches the input mostly through
+* this gate. The filter is bypassed while settle is high and tied to the diode while powered down.
+XRfs ib_shaper sink_gate vss rhigh w=0.5u l=1700u
+XCfs sink_gate vss cap_cmim w=58u l=58u
+XMfs sink_gate settle ib_shaper vss sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XMfd sink_gate enable_vdd_b ib_shaper vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMref ib_shaper ib_shaper vss vss sg13_lv_nmos w=2.5u l=1u as=0.75p ad=0.75p ps=5.6u pd=5.6u $ 4 uA/um, 0.36 V at tt and 0.33 V at ff_hot
 XMpleg pbias ib_shaper vss vss sg13_lv_nmos w=0.95u l=2u as=0.29p ad=0.29p ps=2.5u pd=2.5u
 XMpdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
@@ -65,5 +71,6 @@ cw_sh_out sh_out vss 20f
 cw_sh_fb sh_fb vss 10f
 cw_out out vss 30f
 cw_ib_shaper ib_shaper vss 20f
+cw_sink_gate sink_gate vss 10f
 
 .ends shaper

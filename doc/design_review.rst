@@ -47,7 +47,8 @@ pending list (``signoff/pending``).
    * - R5
      - Peaking time reached 320 to 332 ns at ss_cold.
      - risk peaking_time
-     - Both time constants set to 235 ns.
+     - Both time constants set to 235 ns in the plan. The built shaper uses 212 ns, because the amplifiers'
+       rise added more than planned.
      - pulse testbench at every corner
      - yes
    * - R6
@@ -114,12 +115,13 @@ pending list (``signoff/pending``).
    * - S1
      - The power-down tie of csa_in to vdd moves the input by 0.2 to 0.4 V at wake-up. On a real strip with a
        10 MOhm bias resistor the implant follows through the coupling capacitor and returns tens of nA for about
-       a millisecond, far more than the triode Rf can carry, so the charge amplifier saturates.
+       a millisecond, far more than the triode Rf can carry, so the charge amplifier saturates. The wake_strip
+       testbench shows it at tt: csa_out sits at 0.06 V 10 us after enable and no pulse comes out.
      - blocks wake_up on a strip
      - Not fixed yet. One fix holds csa_in at its active level while powered down with a microamp replica and
        cuts M1's current with a switch in series with the folding sink.
-     - a wake case on the strip network
-     - no (pending)
+     - wake_strip row (wake_strip testbench at tt, the nine-strip network with a long power-down before enable)
+     - yes, missed (pending)
    * - S2
      - With the settle switch closed the feedback is nearly unity and the crossover moves up, where the cascode
        pole and the switch resistance may leave little margin.
@@ -131,5 +133,5 @@ pending list (``signoff/pending``).
      - With vddd at 1.08 V and vdd at 1.32 V, a PMOS tie on vdd driven from vddd leaks far more than Rf carries.
      - blocks function at split supplies
      - Every PMOS switch on vdd is driven through a level shifter supplied from vdd.
-     - a wake case at vdd 1.32 V, vddd 1.08 V and 85 C
-     - no (pending)
+     - wake_split_supply row (wake testbench at ff_hot with vddd at 1.08 V)
+     - yes

@@ -39,6 +39,20 @@ the entry.
 - **Power-down current 0.65 uA at ff_hot.** With sh_out at vdd the follower's sink leaked; a drain switch left
   0.16 uA of gate tunnelling through the follower. Fixed with an NMOS footer under the sink (0.24 uA).
 
+## Channel
+
+- **Chain gain 5.55 mV/fC at tt against 6.8 to 9.2.** The charge amplifier gave about 4 mV/fC instead of the 5 of
+  an ideal 200 fF, because its loop gain is finite against 20 pF at the input. Fixed in the shaper by C2 of
+  0.46 pF in place of 0.67 pF, with R2 and the B-to-vdd resistor scaled to keep R2 C2 and the sh_out offset.
+  The pulse testbench then gave 7.89 mV/fC at tt (`signoff sim signoff/aarix.toml pulse --corner tt`).
+- **Peaking time 332 ns at ss_cold** against 320, with both time constants at 235 ns. The amplifiers' rise added
+  more than planned. Fixed by time constants of 212 ns (Rs and R2 shortened by 10%), which gave 260 ns at tt,
+  303 ns at ss_cold and 223 ns at ff_hot in the pulse testbench.
+- **No pulse 10 us after enable on the strip network.** The power-down tie holds the input at vdd, so at wake-up
+  the implant steps down through the coupling capacitor and its bias resistor returns far more current than Rf
+  can carry. csa_out sat at 0.06 V at 10.9 us in the wake_strip testbench at tt. Not fixed yet; the case stays a
+  row of the sign-off configuration and is on the pending list.
+
 ## Sequencer and testbenches
 
 - **The sequencer counted 13 cycles instead of 120 in the wake testbench.** The analog-to-digital bridge into
@@ -46,5 +60,14 @@ the entry.
   models take a move into or out of X as an edge. Fixed by one switching threshold at vddd/2 with no band; the
   gate-level netlist then gives 120 and 320 cycles, as the RTL does.
 - **"Timestep too small" on the clock buffer of the power testbench** at 1.0 us, with gear and reltol=1e-4
-  already set (the same stop as the probe in the plan). Fixed by adding a 1 TOhm shunt on every node
-  (rshunt=1e12), which lets the run pass the clock edge where it stopped.
+  already set (the same stop as the probe in the plan). POWER_FIX
+- **The wake testbench ran out of its 10 minutes at tt.** With XSPICE devices in the circuit ngspice lowers trtol
+  from 7 to 1, and each of the 2200 bench clock edges then took about 27 time steps. Fixed by setting trtol back
+  to 7 (`set xtrtol=7`) and by stopping the bench clock 1.5 us after ready, once the sequencer has gated its own
+  clock. The run then took 4 min 15 s at tt.
+- **The INL testbench wrote no waveforms.** ngspice expands a variable only at the end of a word, so
+  `inl_$q.txt` failed. Fixed with `inl_{$q}.txt`.
+- **Bias start-up read 3 us at ss_cold.** Trapezoidal integration rang by 20% from step to step on the ammeter
+  current, which never settled within 2%. Fixed with gear integration in the bias testbench (0.49 us).
+- **The strip testbench's noise run stopped with "no data saved".** Its save list held only the two outputs of
+  the transient. Fixed by saving the noise vectors before the noise run.
