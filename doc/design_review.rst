@@ -54,7 +54,8 @@ pending list (``signoff/pending``).
    * - R6
      - The charge amplifier loop had 40 to 45 degrees at 0 pF.
      - risk csa_stability
-     - At least 1 pF of cap_cmim on csa_out.
+     - cap_cmim on csa_out. The plan asked for 1 pF. The built core uses 0.49 pF, because 1 pF pushed the
+       peaking time at ss_cold past 320 ns once the feedback capacitor was 176 fF.
      - stability testbench at 0, 10 and 20 pF
      - yes
    * - R7
@@ -91,13 +92,14 @@ pending list (``signoff/pending``).
    * - R12
      - At ff_hot a short folding sink and M1's gate current pushed ENC to 415 to 480 e.
      - blocks enc_10pf at ff_hot
-     - A long sink sized for noise; M1's gate current kept well under what Rf can carry.
+     - A long sink sized for noise (140/2.8 um); M1's gate current kept well under what Rf can carry.
      - enc testbench at ff_hot; gate current in the gm/ID tables
      - yes
    * - R13
      - After acquisition at ff_hot the floating input kept M1 on and the long sink leaked 2.6 to 6.3 uA.
      - blocks powerdown_current
-     - PMOS ties of csa_in and node B to vdd while powered down; an NMOS in the settle switch.
+     - PMOS ties of csa_in and node B to vdd while powered down; an NMOS in the settle switch. With M1 off the
+       folding node falls near vss, so the 140 um sink never sees the full supply.
      - power testbench with csa_in started at its active level
      - yes
    * - R14

@@ -24,6 +24,31 @@ the entry.
   Fixed by cutting its drain with a switch; the block then draws 71 nA powered down at ff_hot.
 - **A deck parameter named `ln`** collides with ngspice's function of that name and breaks every kit MOS model.
 
+## Charge amplifier
+
+- **Mirror ratios off by about a third.** Splitting a device into fingers with ng changed its current against a
+  single-finger diode of the same total width. Fixed by keeping the diodes at the finger width of their mirrors
+  and trimming the reference diode until the sink carried its current.
+- **ENC of 1206 e at 10 pF at tt** (`signoff sim signoff/aarix.toml enc --corner tt`, first cut). The bias gates
+  were filtered by 200 kOhm of rppd with MOS capacitors, a corner near 180 kHz, so the noise of the bias block and
+  of the filter resistors passed into the shaper's band, and each inverted MOS capacitor added its own channel
+  noise. Fixed by 5 MOhm of rhigh with 2 to 20 pF of cap_cmim (corners of 1.6 to 16 kHz) on every bias gate of
+  the core, which gave 429 e with the shaper unchanged.
+- **Pull-downs on the filtered nodes leaked into the filters.** At ff_hot an off NMOS leaked nanoamperes into
+  5 MOhm and moved the sink gate by about 20 mV (15% less current). Fixed by tying each filtered node to its
+  diode node while powered down, so the switch sees no voltage in operation.
+- **Large filter capacitors never charged within settle.** With 20 to 40 pF and 5 uA bias legs the cascode gate
+  was still near 0 V after settle, and the wake gain at ff_hot was 0.17 mV/fC. Fixed by 2 to 20 pF and 10 uA legs.
+- **Single-device bypass switches were too weak at ss_cold,** with gate levels between 0.44 and 0.86 V, and csa_out
+  drifted from 0.60 to 0.31 V within 26 us. Fixed with transmission gates.
+- **Load cascode in triode at ff_hot.** Only 0.30 V is left above csa_out there. Fixed by running the load at
+  gm/ID 9.5 and setting its cascode diode so that the load sits at the edge of saturation.
+- **Replica 4.6 mV off the input** once M1 was shortened to 0.35 um, from drain-induced barrier lowering, which
+  moved Rf by about 13% through vgf. Fixed by trimming the replica's sink to 7.6 um (under 2 mV at every corner).
+- **ENC of 511 e at ff_hot** after the core filters. The bias block's noise then reached the input through the
+  shaper's unfiltered sink gate. Fixed by the same filter on that gate, bypassed while settle is high, which gave
+  363 e at tt, 316 e at ss_cold and 438 e at ff_hot (`signoff sim signoff/aarix.toml enc --corner X`).
+
 ## Shaper
 
 - **Kit devices with M, R and C prefixes** are refused, because the kit's devices are subcircuits. Every kit
