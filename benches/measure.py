@@ -211,18 +211,22 @@ def run_pulse(arguments):
     print(f"peaking_ns = {peaking * 1e9:.6g}")
 
 
+def pulse_pair(path, reference_start, other_start):
+    """Amplitudes of the reference pulse and of the other pulse in one waveform."""
+    times, volts = read_waveform(path)
+    reference, _ = pulse(times, volts, reference_start)
+    other, _ = pulse(times, volts, other_start)
+    return reference, other
+
+
 def run_inject(arguments):
-    times, volts = read_waveform(arguments.file)
-    reference, _ = pulse(times, volts, arguments.start)
-    injected, _ = pulse(times, volts, arguments.inject_start)
+    reference, injected = pulse_pair(arguments.file, arguments.start, arguments.inject_start)
     print(f"inj_gain_mv_per_fc = {gain_mv_per_fc(injected, arguments.charge):.6g}")
     print(f"inj_error_pct = {error_pct(injected, reference):.6g}")
 
 
 def run_wake(arguments):
-    times, volts = read_waveform(arguments.file)
-    early, _ = pulse(times, volts, arguments.early)
-    settled, _ = pulse(times, volts, arguments.late)
+    settled, early = pulse_pair(arguments.file, arguments.late, arguments.early)
     print(f"gain_mv_per_fc = {gain_mv_per_fc(settled, arguments.charge):.6g}")
     print(f"wake_error_pct = {error_pct(early, settled):.6g}")
 

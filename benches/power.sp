@@ -2,14 +2,19 @@ Aarix supply current: powered down with the clock running, then active, sequence
 .include ../blocks/aarix.spice
 .include ../blocks/channel.spice
 .param vdd=1.2 vddd=1.2
-.options method=gear reltol=1e-4
+* abstol and vntol are a hundred and ten times the defaults, because at the defaults the operating point at
+* ss_cold fails, with gmin and source stepping both giving up.
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vbench bench 0 {vddd}
 
 * digital inputs through kit buffers on the bench supply; enable rises at 0.8 us
-vclk clk_drive 0 pulse(0 {vddd} 0 1n 1n 11.5n 25n)
+* The clock ramps are built of four straight pieces, so that each 0.25 ns corner is a breakpoint. A plain pulse
+* source let the step grow to 0.4 ns across the buffer's threshold, Newton failed there, and the run stopped.
+vclk clk_drive 0 pwl(0 0 0.25n {vddd/4} 0.5n {vddd/2} 0.75n {3*vddd/4} 1n {vddd} 12.5n {vddd}
++ 12.75n {3*vddd/4} 13n {vddd/2} 13.25n {vddd/4} 13.5n 0 25n 0) r=0
 xbuffer_clk clk clk_drive bench 0 sg13g2_buf_1
 vrst rst_drive 0 pwl(0 0 50n 0 51n {vddd})
 xbuffer_rst rst_n rst_drive bench 0 sg13g2_buf_1
@@ -31,7 +36,8 @@ cready ready 0 10f
 
 .control
 save i(vdd) i(vddd) v(vdd) v(vddd)
-tran 0.5n 2.5u
+tran 2n 2.5u 0 2n
+rusage time
 meas tran idd_down avg i(vdd) from=0.3u to=0.8u
 meas tran iddd_down avg i(vddd) from=0.3u to=0.8u
 meas tran idd_active avg i(vdd) from=2.0u to=2.5u

@@ -84,8 +84,16 @@ the entry.
   d_cosim had an undefined band between 0.4 and 0.8 V, so every clock edge passed through X, and the kit's Verilog
   models take a move into or out of X as an edge. Fixed by one switching threshold at vddd/2 with no band; the
   gate-level netlist then gives 120 and 320 cycles, as the RTL does.
-- **"Timestep too small" on the clock buffer of the power testbench** at 1.0 us, with gear and reltol=1e-4
-  already set (the same stop as the probe in the plan). POWER_FIX
+- **"Timestep too small" on the clock buffer of the power testbench** at 0.6 to 1.2 us, with gear and
+  reltol=1e-4 already set (the same stop as the probe in the plan). It is a Newton failure. A plain pulse source
+  let the step grow to 0.4 ns in the middle of a clock ramp, one step then crossed the buffer's threshold, and
+  the solution went to NaN. A smaller maximum step (0.5 to 10 ns), itl4=50, rshunt=1e12, gmin=1e-10 and
+  cshunt=1e-18 only moved the stop. Fixed by building each 1 ns clock ramp of four 0.25 ns pieces, whose corners
+  are breakpoints.
+- **The power testbench's operating point failed at ss_cold,** with gmin and source stepping both giving up at
+  the default tolerances. Fixed with abstol=1e-10 and vntol=1e-5, under which source stepping converges.
+- **chgtol=1e-13 made the power testbench fast but wrong.** It read 2.54 uA of powered-down digital current in
+  place of 0.49 uA, so that setting is not used.
 - **The wake testbench ran out of its 10 minutes at tt.** With XSPICE devices in the circuit ngspice lowers trtol
   from 7 to 1, and each of the 2200 bench clock edges then took about 27 time steps. Fixed by setting trtol back
   to 7 (`set xtrtol=7`) and by stopping the bench clock 1.5 us after ready, once the sequencer has gated its own
