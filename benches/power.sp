@@ -31,8 +31,9 @@ xaarix in out vcal clk rst_n enable test ready vdd vddd 0 aarix
 cload out 0 200f
 cready ready 0 10f
 
-* the input starts at its active level, as after an acquisition
-.ic v(in)={vdd-0.4}
+* The input starts near its active level, as after an acquisition. 0.46 V below vdd is within 10 mV above the
+* hold level at ss_cold and below it at tt and ff_hot, where the hold's diode pulls it up at once.
+.ic v(in)={vdd-0.46}
 
 .control
 save i(vdd) i(vddd) v(vdd) v(vddd)

@@ -36,8 +36,13 @@ cready ready 0 10f
 * ngspice drops trtol to 1 when XSPICE devices are present. We set it back to the default of 7, which the
 * other testbenches use, to keep the run well under 10 minutes.
 set xtrtol=7
-save v(out)
+save v(out) i(vdd) v(vdd)
 tran 1n 27.5u 0 5n
 wrdata wake.txt v(out)
+* analog supply power once the channel has settled, 23 to 24.9 us after enable and before the second pulse
+meas tran idd_settled avg i(vdd) from=24u to=25.9u
+meas tran vdd_settled avg v(vdd) from=24u to=25.9u
+let settled_analog_mw = -idd_settled * vdd_settled * 1e3
+print settled_analog_mw
 .endc
 .end

@@ -22,7 +22,13 @@ XMref ib_core ib_core vss vss sg13_lv_nmos w=2.25u l=2.8u as=0.68p ad=0.68p ps=5
 XM1 fold in vdd vdd sg13_lv_pmos w=2000u l=0.35u ng=160 as=300p ad=300p ps=2000u pd=2000u
 
 * folding sink, 5.2 uA/um at gm/ID 6.7 (7.4 uA/um in the L 2 um table), 390 um2 of gate against 1/f noise
-XM2 fold nbias_f vss vss sg13_lv_nmos w=140u l=2.8u ng=14 as=21p ad=21p ps=154u pd=154u
+XM2 fold nbias_f sink_foot vss sg13_lv_nmos w=140u l=2.8u ng=14 as=21p ad=21p ps=154u pd=154u
+
+* sink footer
+* With the input held near its active level in power-down, M1 stays on and pulls fold to vdd. The footer
+* stacks a second off device under M2, which alone would leak about 1.7 uA at ff_hot with the full
+* supply across it. It drops 4.2 mV at tt while active, and the replica sink has a scaled copy.
+XMfoot sink_foot en_hv vss vss sg13_lv_nmos w=100u l=0.13u ng=10 as=15p ad=15p ps=110u pd=110u
 
 * cascode, 1.2 uA/um, gm/ID 20 (L 0.5 um table)
 XM3 csa_out ncas_f fold vss sg13_lv_nmos w=32u l=0.5u ng=4 as=4.8p ad=4.8p ps=36u pd=36u
@@ -36,7 +42,8 @@ XM5 csa_out pcas_f load_mid vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=24p ad=24p p
 * XM2r is narrower than 1/16 of M2 (8.75 um). XM1r then runs a little below the density of M1, which
 * offsets the DIBL of the short M1 at 0.83 V of drain voltage, and vrep stays within 2 mV of in.
 XM1r vrep vrep vdd vdd sg13_lv_pmos w=125u l=0.35u ng=10 as=18.8p ad=18.8p ps=130u pd=130u
-XM2r vrep nbias_f vss vss sg13_lv_nmos w=7.6u l=2.8u as=2.28p ad=2.28p ps=15.8u pd=15.8u
+XM2r vrep nbias_f replica_foot vss sg13_lv_nmos w=7.6u l=2.8u as=2.28p ad=2.28p ps=15.8u pd=15.8u
+XMfootr replica_foot en_hv vss vss sg13_lv_nmos w=5.4u l=0.13u as=1.62p ad=1.62p ps=11.4u pd=11.4u
 
 * load bias, 10 uA
 * The three bias legs run at 10 uA so that they slew the filter capacitors within the settle phase.
@@ -103,10 +110,19 @@ XMs2 in settle_hv_b fb vdd sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.9u p
 * Cout of 0.49 pF keeps the loop margin and shortens the peaking time at ss_cold by 4 ns
 XCout csa_out vss cap_cmim w=18u l=18u
 
+* input hold in power-down
+* While powered down, in is held a little below its active level, so that a strip's implant does not move
+* at wake-up and its bias resistor returns no current that Rf cannot carry. XMhold is M1 at its own length
+* and near its current density. Its current comes from a long NMOS with its gate on vdd rather than from
+* a resistor, because that current tracks M1's over the corners: hold sits 15, 7 and 20 mV below the
+* active input at tt, ss_cold and ff_hot. Below, the wake-up tolerates about 40 mV; above, only about
+* 8 mV before Rf saturates. The branch stays on while active, so the open gate sees no voltage.
+XMhold hold hold vdd vdd sg13_lv_pmos w=4u l=0.35u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMhold_sink hold vdd vss vss sg13_lv_nmos w=1.05u l=100u as=0.32p ad=0.32p ps=2.7u pd=2.7u
+XMhold_n in en_hv_b hold vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMhold_p in en_hv hold vdd sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
 * power-down ties
-* The input tie is a stack of two, so that its leakage into in stays far below what Rf can carry.
-XMtie1 in en_hv tie_mid vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMtie2 tie_mid en_hv vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMoff1 pbias en_hv vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMoff2 pcas en_hv vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMoff3 ib_core en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -6,7 +6,11 @@
 XRs csa_out a vss rppd w=0.5u l=94.3u
 XC1 a b cap_cmim w=54.1u l=54.1u
 * 25 fingers of the Rf unit device, so Rpz C1 tracks Rf Cf
-XMpz a vgf b vdd sg13_lv_pmos w=25u l=10u ng=25 as=3.9p ad=3.9p ps=10.4u pd=10.4u
+* While powered down vgf is low and Rpz fully on, which would tie csa_out through Rs to b at vdd and pull
+* the held input of the charge amplifier through Rf. The transmission gate opens that path.
+XMpz a vgf pz_switch vdd sg13_lv_pmos w=25u l=10u ng=25 as=3.9p ad=3.9p ps=10.4u pd=10.4u
+XMpz_n pz_switch enable_vdd b vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMpz_p pz_switch enable_vdd_b b vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * feedback
 XR2 sh_fb b vss rppd w=0.5u l=600u

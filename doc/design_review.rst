@@ -98,9 +98,10 @@ pending list (``signoff/pending``).
    * - R13
      - After acquisition at ff_hot the floating input kept M1 on and the long sink leaked 2.6 to 6.3 uA.
      - blocks powerdown_current
-     - PMOS ties of csa_in and node B to vdd while powered down; an NMOS in the settle switch. With M1 off the
-       folding node falls near vss, so the 140 um sink never sees the full supply.
-     - power testbench with csa_in started at its active level
+     - The plan tied csa_in and node B to vdd while powered down. The built core instead holds csa_in near its
+       active level (case S1) and stacks an off NMOS footer under the 140 um sink, so the sink never sees the
+       full supply alone; node B is still tied to vdd.
+     - power testbench with csa_in started near its active level
      - yes
    * - R14
      - sh_out at ff_hot peaked 0.15 V below vdd, where a cascoded load loses its gain.
@@ -117,13 +118,16 @@ pending list (``signoff/pending``).
    * - S1
      - The power-down tie of csa_in to vdd moves the input by 0.2 to 0.4 V at wake-up. On a real strip with a
        10 MOhm bias resistor the implant follows through the coupling capacitor and returns tens of nA for about
-       a millisecond, far more than the triode Rf can carry, so the charge amplifier saturates. The wake_strip
-       testbench shows it at tt: csa_out sits at 0.06 V 10 us after enable and no pulse comes out.
+       a millisecond, far more than the triode Rf can carry, so the charge amplifier saturates. With the tie, the
+       wake_strip testbench at tt gave csa_out at 0.06 V 10 us after enable and no pulse.
      - blocks wake_up on a strip
-     - Not fixed yet. One fix holds csa_in at its active level while powered down with a microamp replica and
-       cuts M1's current with a switch in series with the folding sink.
-     - wake_strip row (wake_strip testbench at tt, the nine-strip network with a long power-down before enable)
-     - yes, missed (pending)
+     - The tie is gone. While powered down, a microamp replica of M1 (4/0.35 um, its current drawn by a long NMOS
+       with its gate on vdd, which tracks M1 over the corners) holds csa_in 7 to 20 mV below its active level,
+       and an NMOS footer under the folding sink cuts M1's current. A transmission gate in series with Rpz keeps
+       the shaper from pulling the held input through Rf.
+     - wake_strip row (wake_strip testbench at tt, the nine-strip network with a long power-down before enable);
+       input_hold row (hold testbench, held level against active level at every corner)
+     - yes
    * - S2
      - With the settle switch closed the feedback is nearly unity and the crossover moves up, where the cascode
        pole and the switch resistance may leave little margin.

@@ -15,11 +15,12 @@ sign-off runs every testbench at the three corners. What is not met yet is liste
 ```
              vcal
               |
-          [inject]--+        +--Cf 200f-------------------+
+          [inject]--+        +--Cf 176f-------------------+
                     |        +--Rf (triode PMOS on vgf)---+
  in --(detector)----+--------+--[ csa: M1 + folded cascode ]--+-- csa_out --Rs--(C1 || Rpz)--+--[ shaper amplifier, R2 || C2 ]--+-- sh_out --[ NMOS follower ]-- out (200 fF)
                              ^ settle switch across Cf        |                                B                                  |
                      replica M1r -> vrep                      +-- Cout
+                     hold (microamp M1 replica) -> in while powered down
  [ bias ] currents, vgf, power-down
  [ sequencer ] clk rst_n enable test -> bias_en, settle, inject, ready
 ```

@@ -73,10 +73,28 @@ the entry.
 - **Peaking time 332 ns at ss_cold** against 320, with both time constants at 235 ns. The amplifiers' rise added
   more than planned. Fixed by time constants of 212 ns (Rs and R2 shortened by 10%), which gave 260 ns at tt,
   303 ns at ss_cold and 223 ns at ff_hot in the pulse testbench.
-- **No pulse 10 us after enable on the strip network.** The power-down tie holds the input at vdd, so at wake-up
-  the implant steps down through the coupling capacitor and its bias resistor returns far more current than Rf
-  can carry. csa_out sat at 0.06 V at 10.9 us in the wake_strip testbench at tt. Not fixed yet; the case stays a
-  row of the sign-off configuration and is on the pending list.
+- **No pulse 10 us after enable on the strip network.** The power-down tie held the input at vdd, so at wake-up
+  the implant stepped down through the coupling capacitor and its bias resistor returned far more current than
+  Rf can carry. csa_out sat at 0.06 V at 10.9 us in the wake_strip testbench at tt. Fixed by holding the input
+  near its active level while powered down (a microamp replica of M1 through a transmission gate) and cutting
+  M1's current with an NMOS footer under the folding sink. The wake_strip testbench then gave 0.12% at tt
+  (`signoff sim signoff/aarix.toml wake_strip --corner tt`).
+- **A replica hold over a resistor tracked M1 badly over the corners.** With 1.2 mm of rppd the held input sat
+  2 mV below the active level at tt, 12.5 mV above at ss_cold and 21 mV below at ff_hot; rhigh spread further.
+  A held level above the active one is the harmful side: a strip wake-up deck with ideal enable and settle at
+  tt (not kept in the tree) gave 1.5% at 7.6 mV above, 8.6% at 13.7 mV above and 127% at 19 mV above, but only
+  0.65% at 55 mV below. The resistor's current follows vdd and its own corner, while M1's current comes from the
+  bias block and holds within 2%. Fixed by drawing the hold current through a 1.05/100 um NMOS with its gate on
+  vdd, which gave 15, 7 and 20 mV below at tt, ss_cold and ff_hot (`signoff sim signoff/aarix.toml hold`).
+- **The held input sat 87 mV above its active level at tt.** In power-down vgf is low, so Rpz is fully on and
+  tied csa_out through Rs to node B at vdd; Rf then pulled the held input up. Fixed by a transmission gate in
+  series with Rpz that opens while powered down.
+- **power_mw read 0.18 mW at tt with the vdd tie,** against 1.2 mW in the first cut. The likely cause, not
+  simulated on its own: the input came down from vdd through the settle switch of about a megaohm, so M1 was
+  still largely off 1.2 to 1.7 us after enable, where the power testbench reads. With the hold the same window
+  reads 0.85 mW at tt (`signoff sim signoff/aarix.toml power --corner tt`). The window lies inside the settle
+  phase, where the bias filters are still charging; the settled analog power is printed by the wake testbench
+  as settled_analog_mw.
 
 ## Sequencer and testbenches
 
