@@ -74,7 +74,7 @@ pending list (``signoff/pending``).
      - The detector alone limits the central-strip signal-to-noise to about 55; the plan reaches about 30.
      - stretch snr_strip
      - None within 1.5 mW; printed as unmet.
-     - strip testbench at typical
+     - strip testbench at every corner (the row at typical, a stretch copy of it at all three)
      - yes
    * - R10
      - A transistor-level sequencer in the wake testbench would take about 40 minutes a corner.
@@ -125,7 +125,8 @@ pending list (``signoff/pending``).
        with its gate on vdd, which tracks M1 over the corners) holds csa_in 7 to 20 mV below its active level,
        and an NMOS footer under the folding sink cuts M1's current. A transmission gate in series with Rpz keeps
        the shaper from pulling the held input through Rf.
-     - wake_strip row (wake_strip testbench at tt, the nine-strip network with a long power-down before enable);
+     - wake_strip row (wake_strip testbench at every corner, the nine-strip network with a long power-down
+       before enable);
        input_hold row (hold testbench, held level against active level at every corner)
      - yes
    * - S2

@@ -51,7 +51,40 @@ sign-off runs every testbench at the three corners. What is not met yet is liste
 
 ## Results
 
-RESULTS_TABLE
+Copied from spec/table.md of `.ci/run` on a clean clone of commit cf152f8 (build/signoff/aarix/spec/table.md). Every figure is from a schematic simulation; no block is drawn yet. "Worst" names the corner where it was read; rows marked "not measured" have no testbench yet and are on the pending list.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| ENC at 10 pF, 250 ns peaking, from transistor .noise | at most 450 | 439.52 | e | ff_hot | 315.44 | 439.52 | met on the schematic |
+| Peaking time before trim, from a transistor transient | at least 190, at most 320 | 209.82 | ns | ff_hot | 209.82 | 285.9 | met on the schematic |
+| INL from 0.5 to 16 fC against a best-fit line, share of full scale | at most 3 | 0.43341 | % | ff_hot | 0.08239 | 0.43341 | met on the schematic |
+| Nominal 4 fC injection against a 4 fC current pulse at 10 pF, before trim | at most 15 | 10.131 | % | ss_cold | 0.42034 | 10.131 | met on the schematic |
+| 4 fC pulse 10 us after enable against its settled amplitude | at most 5 | 0.19251 | % | ff_hot | 0.11341 | 0.19251 | met on the schematic |
+| Active power at typical, whole circuit with transistor-level sequencer, counter running | at most 1.5 | 0.84928 | mW | tt | 0.84928 | 0.84928 | met on the schematic |
+| Supply current while powered down, clock running, transistor-level sequencer | at most 5 | 4.3849 | uA | ff_hot | 2.0008 | 4.3849 | met on the schematic |
+| Model central-strip ENC against the transistor strip bench | at most 15 |  | % |  |  |  | not measured |
+| Charge gain of the whole circuit at typical | at least 6.8, at most 9.2 | 8.0182 | mV/fC | tt | 8.0182 | 8.0182 | met on the schematic |
+| Charge gain of the whole circuit at every corner | at least 6, at most 10 | 7.5773 | mV/fC | ss_cold | 7.5773 | 8.0182 | met on the schematic |
+| Charge gain over fixed-seed mismatch samples | at least 6, at most 10 | 8.0505 | mV/fC | tt sample 3 | 7.9869 | 8.0505 | met on the schematic |
+| Charge amplifier loop phase margin, worst of 0, 10 and 20 pF | at least 55 | 76.838 | deg | ff_hot | 76.838 | 93.539 | met on the schematic |
+| Shaper amplifier loop phase margin | at least 55 | 85.966 | deg | tt | 85.966 | 86.772 | met on the schematic |
+| Bias start-up, worst of power-down release and supply ramp | at most 2 | 0.5082 | us | tt | 0.48432 | 0.5082 | met on the schematic |
+| Self-checking sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset of the gate-level netlist in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the sequencer in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Signal-to-noise with 4 fC on the central strip, from transistors | at least 50 | 31.537 |  | tt | 31.537 | 31.537 | missed on the schematic (stretch) |
+| ENC slope from 0 to 20 pF | at most 20 | 13.959 | e/pF | tt | 13.959 | 13.959 | met on the schematic (stretch) |
+| 4 fC pulse 10 us after enable against its settled amplitude, with vddd 0.24 V below vdd | at most 5 | 0.1999 | % | ff_hot vddd=1.08 | 0.1999 | 0.1999 | met on the schematic |
+| 4 fC on the central strip 10 us after enable against its settled amplitude, after a long power-down | at most 5 | 0.2394 | % | ff_hot | 0.12256 | 0.2394 | met on the schematic |
+| powered-down input level against the active one; a few mV above it, Rf saturates after wake-up on a strip | at least -30, at most 5 | -20.245 | mV | ff_hot | -20.245 | -7.3236 | met on the schematic |
+| signal-to-noise with 4 fC on the central strip at every corner (stretch) | at least 50 | 27.237 |  | ff_hot | 27.237 | 36.282 | missed on the schematic (stretch) |
+
+The active-power row reads the supply from 1.2 to 1.7 us after enable, inside the 3 us settle phase, where the
+bias filters are still charging. Once settled, the analog supply draws 1.14 mW at tt, 1.01 mW at ss_cold and
+1.27 mW at ff_hot (settled_analog_mw of the wake testbench, 24 to 25.9 us, in the same run); the sequencer's
+supply is not in that figure.
 
 ## Commands
 
@@ -76,4 +109,18 @@ means that everything that failed is on the pending list.
 
 ## CI time
 
-CI_TIMES
+`.ci/run` on a clean clone of commit cf152f8 took 409 s in all (6.8 min), with the sign-off's runs in parallel on 8 cores. Each testbench's time per corner is the wall time of its ngspice run in that sign-off (from the run folder's deck to its log), under the load of the other runs.
+
+| Testbench | tt | ss_cold | ff_hot | Other runs |
+|---|---|---|---|---|
+| bias | 18 s | 11 s | 10 s | - |
+| enc | 23 s | 21 s | 31 s | - |
+| hold | 2 s | 1 s | 2 s | - |
+| inject | 10 s | 7 s | 10 s | - |
+| inl | 39 s | 34 s | 39 s | - |
+| power | 325 s | 314 s | 306 s | - |
+| pulse | 7 s | 6 s | 7 s | tt_sample_1 7 s, tt_sample_10 6 s, tt_sample_2 7 s, tt_sample_3 5 s, tt_sample_4 4 s, tt_sample_5 5 s, tt_sample_6 5 s, tt_sample_7 5 s, tt_sample_8 7 s, tt_sample_9 5 s |
+| stability | 23 s | 17 s | 25 s | - |
+| strip | 78 s | 68 s | 101 s | - |
+| wake | 137 s | 148 s | 142 s | ff_hot_vddd_1.08 138 s |
+| wake_strip | 221 s | 228 s | 229 s | - |
