@@ -51,7 +51,7 @@ sign-off runs every testbench at the three corners. What is not met yet is liste
 
 ## Results
 
-Copied from spec/table.md of `.ci/run` on a clean clone of commit cf152f8 (build/signoff/aarix/spec/table.md). Every figure is from a schematic simulation; no block is drawn yet. "Worst" names the corner where it was read; rows marked "not measured" have no testbench yet and are on the pending list.
+Copied from spec/table.md of `.ci/run` on a clean clone of commit 00223c4 (build/signoff/aarix/spec/table.md). Every figure is from a schematic simulation; no block is drawn yet. "Worst" names the corner where it was read; rows marked "not measured" have no testbench yet and are on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -109,18 +109,20 @@ means that everything that failed is on the pending list.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit cf152f8 took 409 s in all (6.8 min), with the sign-off's runs in parallel on 8 cores. Each testbench's time per corner is the wall time of its ngspice run in that sign-off (from the run folder's deck to its log), under the load of the other runs.
+`.ci/run` on a clean clone of commit 00223c4 took 422 s in all (7.0 min), with the sign-off's runs in parallel on 8 cores, and ended SIGNOFF OPEN: 16 of 22
+spec items passed, and the six open ones (model, logic bench, reset test and the three flow rows) are on
+`signoff/pending`. Each testbench's time per corner is the wall time of its ngspice run in that sign-off (from the run folder's deck to its log), under the load of the other runs.
 
 | Testbench | tt | ss_cold | ff_hot | Other runs |
 |---|---|---|---|---|
-| bias | 18 s | 11 s | 10 s | - |
-| enc | 23 s | 21 s | 31 s | - |
-| hold | 2 s | 1 s | 2 s | - |
-| inject | 10 s | 7 s | 10 s | - |
-| inl | 39 s | 34 s | 39 s | - |
-| power | 325 s | 314 s | 306 s | - |
-| pulse | 7 s | 6 s | 7 s | tt_sample_1 7 s, tt_sample_10 6 s, tt_sample_2 7 s, tt_sample_3 5 s, tt_sample_4 4 s, tt_sample_5 5 s, tt_sample_6 5 s, tt_sample_7 5 s, tt_sample_8 7 s, tt_sample_9 5 s |
-| stability | 23 s | 17 s | 25 s | - |
-| strip | 78 s | 68 s | 101 s | - |
-| wake | 137 s | 148 s | 142 s | ff_hot_vddd_1.08 138 s |
-| wake_strip | 221 s | 228 s | 229 s | - |
+| bias | 13 s | 12 s | 10 s | - |
+| enc | 28 s | 20 s | 28 s | - |
+| hold | 2 s | 2 s | 3 s | - |
+| inject | 9 s | 8 s | 9 s | - |
+| inl | 46 s | 40 s | 43 s | - |
+| power | 296 s | 318 s | 316 s | - |
+| pulse | 6 s | 6 s | 8 s | tt_sample_1 5 s, tt_sample_10 6 s, tt_sample_2 5 s, tt_sample_3 5 s, tt_sample_4 7 s, tt_sample_5 5 s, tt_sample_6 6 s, tt_sample_7 5 s, tt_sample_8 5 s, tt_sample_9 5 s |
+| stability | 24 s | 16 s | 33 s | - |
+| strip | 83 s | 85 s | 90 s | - |
+| wake | 146 s | 143 s | 164 s | ff_hot_vddd_1.08 171 s |
+| wake_strip | 221 s | 220 s | 224 s | - |
