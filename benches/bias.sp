@@ -1,8 +1,6 @@
 Aarix bias start-up from power-down release and from a supply ramp
 .include ../blocks/bias.spice
-.include ../blocks/core.spice
-.include ../blocks/csa.spice
-.include ../blocks/inject.spice
+.include ../blocks/amplifier.spice
 .include ../blocks/shaper.spice
 .param vdd=1.2 vddd=1.2
 * ramp=0: supplies steady, bias_en rises at 2 us; ramp=1: supplies ramp from 0 in 1 us with bias_en high
@@ -25,10 +23,10 @@ rcal vcal_drive vcal 1k
 cdetector in 0 10p
 
 * the bias loaded by the blocks that it feeds, with ammeters on its two reference outputs
-xbias vrep vgf ib_core_out ib_shaper_out bias_en vdd vddd 0 bias
+xbias vrep vgf ib_core_out ib_shaper_out ib_hold bias_en vdd vddd 0 bias
 vmeter_core ib_core_out ib_core 0
 vmeter_shaper ib_shaper_out ib_shaper 0
-xcore in csa_out csa_out vcal vrep vgf ib_core bias_en settle inject vdd vddd 0 core
+xamplifier in csa_out csa_out vcal vrep vgf ib_core ib_hold bias_en settle inject vdd vddd 0 amplifier
 xshaper csa_out sh_out sh_out out vgf ib_shaper bias_en settle vdd vddd 0 shaper
 cload out 0 200f
 

@@ -1,8 +1,6 @@
 Aarix loop gains of the charge amplifier and the shaper amplifier
 .include ../blocks/bias.spice
-.include ../blocks/core.spice
-.include ../blocks/csa.spice
-.include ../blocks/inject.spice
+.include ../blocks/amplifier.spice
 .include ../blocks/shaper.spice
 .param vdd=1.2 vddd=1.2
 .param detector_pf=10 settle_level=0
@@ -25,8 +23,8 @@ cdetector in 0 {detector_pf*1p}
 
 * The channel with both loops opened by Middlebrook probes: csa_x and sh_x are the amplifier outputs,
 * csa_y and sh_y the feedback nodes.
-xbias vrep vgf ib_core ib_shaper bias_en vdd vddd 0 bias
-xcore in csa_x csa_y vcal vrep vgf ib_core bias_en settle inject vdd vddd 0 core
+xbias vrep vgf ib_core ib_shaper ib_hold bias_en vdd vddd 0 bias
+xamplifier in csa_x csa_y vcal vrep vgf ib_core ib_hold bias_en settle inject vdd vddd 0 amplifier
 xshaper csa_x sh_x sh_y out vgf ib_shaper bias_en settle vdd vddd 0 shaper
 vprobe_csa csa_y csa_x dc 0 ac 0
 iprobe_csa 0 csa_x dc 0 ac 0

@@ -1,6 +1,6 @@
 * Aarix bias: beta-multiplier reference, 10 uA outputs and vgf for the triode feedback
 
-.subckt bias vrep vgf ib_core ib_shaper bias_en vdd vddd vss
+.subckt bias vrep vgf ib_core ib_shaper ib_hold bias_en vdd vddd vss
 
 * enable level shifter
 XMI1 enable_low_n bias_en vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -67,6 +67,9 @@ XMC3 beta_n disable vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6
 XMC4 ctat_gate disable vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMC5 generator_n disable vss vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 XMC6 sink_gate enable vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* always-on hold current
+XMhold_sink ib_hold vdd vss vss sg13_lv_nmos w=1.05u l=100u as=0.32p ad=0.32p ps=2.7u pd=2.7u
 
 * wire loads
 cw_ib_core ib_core vss 20f

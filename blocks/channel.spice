@@ -1,8 +1,9 @@
 * Aarix channel: bias, charge amplifier with injection, shaper
+.include amplifier.spice
 
 .subckt channel in out vcal bias_en settle inject vdd vddd vss
-xbias vrep vgf ib_core ib_shaper bias_en vdd vddd vss bias
-xcore in csa_out csa_out vcal vrep vgf ib_core bias_en settle inject vdd vddd vss core
+xbias vrep vgf ib_core ib_shaper ib_hold bias_en vdd vddd vss bias
+xamplifier in csa_out csa_out vcal vrep vgf ib_core ib_hold bias_en settle inject vdd vddd vss amplifier
 xshaper csa_out sh_out sh_out out vgf ib_shaper bias_en settle vdd vddd vss shaper
 
 * wire loads between the blocks, about 100 um of Metal2 each
@@ -11,6 +12,7 @@ cw_vgf vgf vss 10f
 cw_vrep vrep vss 8f
 cw_ib_core ib_core vss 8f
 cw_ib_shaper ib_shaper vss 8f
+cw_ib_hold ib_hold vss 8f
 cw_bias_en bias_en vss 6f
 cw_settle settle vss 6f
 cw_inject inject vss 6f

@@ -1,7 +1,8 @@
-* Aarix core: charge amplifier and injection
+* Aarix core: charge amplifier and injection, the drawn cell
 
-.subckt core in csa_out fb vcal vrep vgf ib_core bias_en settle inject vdd vddd vss
-Xcsa in csa_out fb vrep vgf ib_core bias_en settle vdd vddd vss csa
-Xinject in vcal inject vddd vss inject
+.subckt core in csa_out fb vcal vrep vgf nbias_f ncas_f pbias_f pcas_f ib_hold en_hv en_hv_b settle settle_hv_b
++ inject inject_b vdd vss
+Xcsa in csa_out fb vrep vgf nbias_f ncas_f pbias_f pcas_f ib_hold en_hv en_hv_b settle settle_hv_b vdd vss csa
+Xinject in vcal inject inject_b vss inject
 Cw_vcal vcal vss 10f
 .ends core

@@ -1,9 +1,6 @@
 * Aarix charge injection
 
-.subckt inject in vcal inject vddd vss
-
-XMinvn inject_b inject vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMinvp inject_b inject vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+.subckt inject in vcal inject inject_b vss
 
 * bottom plate on the switched node
 XCinj in plate cap_cmim w=4.03u l=4.03u

@@ -1,0 +1,73 @@
+* Aarix core bias: legs and noise filters of the charge amplifier's gates, control levels
+
+.subckt core_bias ib_core bias_en settle inject nbias_f ncas_f pbias_f pcas_f en_hv en_hv_b settle_hv_b inject_b
++ vdd vddd vss
+
+* control inverters on vddd
+XMinv1n en_b bias_en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMinv1p en_b bias_en vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMinv2n settle_b settle vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMinv2p settle_b settle vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMinv3n inject_b inject vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMinv3p inject_b inject vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+
+* level shifters to vdd
+Xshift_en bias_en en_b en_hv en_hv_b vdd vss level_shift
+Xshift_settle settle settle_b settle_hv settle_hv_b vdd vss level_shift
+
+* reference diode for the 10 uA from the bias block
+* Every NMOS mirror device is at L 2.8 um with M2, so the ratios scale by width alone.
+XMref ib_core ib_core vss vss sg13_lv_nmos w=2.25u l=2.8u as=0.68p ad=0.68p ps=5.1u pd=5.1u
+
+* load bias, 10 uA
+* The three legs run at 10 uA so that they slew the filter capacitors within the settle phase.
+XM6 pbias ib_core vss vss sg13_lv_nmos w=2.25u l=2.8u as=0.68p ad=0.68p ps=5.1u pd=5.1u
+XM7 pbias pbias vdd vdd sg13_lv_pmos w=14u l=2u ng=2 as=2.1p ad=2.1p ps=15.2u pd=15.2u
+
+* load cascode bias
+* At gm/ID 7.5 the diode puts load_mid near vdd minus 0.18 V, the saturation edge of M4.
+XM8 pcas ib_core vss vss sg13_lv_nmos w=2.25u l=2.8u as=0.68p ad=0.68p ps=5.1u pd=5.1u
+XM9 pcas pcas vdd vdd sg13_lv_pmos w=40u l=10u ng=4 as=6p ad=6p ps=44u pd=44u
+
+* sink cascode bias
+XM10 ncas pbias vdd vdd sg13_lv_pmos w=14u l=2u ng=2 as=2.1p ad=2.1p ps=15.2u pd=15.2u
+XM11 ncas ncas vss vss sg13_lv_nmos w=2.4u l=10u as=0.72p ad=0.72p ps=5.4u pd=5.4u
+
+* noise filters
+* Each filter is bypassed by a transmission gate while settle is high, so that the gates reach their level
+* within the settle phase. A single device is too weak there at ss_cold.
+XRf1 ib_core nbias_f vss rhigh w=0.5u l=1700u
+XMf1n ib_core settle_hv nbias_f vss sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XMf1p ib_core settle_hv_b nbias_f vdd sg13_lv_pmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XCf1 nbias_f vss cap_cmim w=115u l=115u
+
+XRf2 pbias pbias_f vss rhigh w=0.5u l=1700u
+XMf2n pbias settle_hv pbias_f vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMf2p pbias settle_hv_b pbias_f vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XCf2 vdd pbias_f cap_cmim w=58u l=58u
+
+XRf3 ncas ncas_f vss rhigh w=0.5u l=1700u
+XMf3n ncas settle_hv ncas_f vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMf3p ncas settle_hv_b ncas_f vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XCf3 ncas_f vss cap_cmim w=58u l=58u
+
+XRf4 pcas pcas_f vss rhigh w=0.5u l=1700u
+XMf4n pcas settle_hv pcas_f vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMf4p pcas settle_hv_b pcas_f vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XCf4 vdd pcas_f cap_cmim w=36u l=36u
+
+* filter release in power-down
+* Each filtered node is tied to its diode node, which the power-down pulls to the rail. A pull-down on the
+* filtered node itself would leak nanoamperes into the filter resistor at ff_hot.
+XMd1 ib_core en_hv_b nbias_f vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMd2 pbias en_hv pbias_f vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMd3 ncas en_hv_b ncas_f vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMd4 pcas en_hv pcas_f vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* power-down ties
+XMoff1 pbias en_hv vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMoff2 pcas en_hv vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMoff3 ib_core en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMoff4 ncas en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+.ends core_bias
