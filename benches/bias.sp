@@ -22,25 +22,28 @@ vcal vcal_drive 0 0
 rcal vcal_drive vcal 1k
 cdetector in 0 10p
 
-* the bias loaded by the blocks that it feeds, with ammeters on its two reference outputs
-xbias vrep vgf ib_core_out ib_shaper_out ib_hold bias_en vdd vddd 0 bias
+* the bias loaded by the blocks that it feeds, with ammeters on its core and hold outputs
+xbias vrep vgf ib_core_out ib_shaper_out ib_hold_out bias_en vdd vddd 0 bias
 vmeter_core ib_core_out ib_core 0
 vmeter_shaper ib_shaper_out ib_shaper 0
+vmeter_hold ib_hold_out ib_hold 0
 xamplifier in csa_out csa_out vcal vrep vgf ib_core ib_hold bias_en settle inject vdd vddd 0 amplifier
 xshaper csa_out sh_out sh_out out vgf ib_shaper bias_en settle vdd vddd 0 shaper
 cload out 0 200f
 
 .control
-save i(vmeter_core)
+save i(vmeter_core) i(vmeter_hold)
 alterparam ramp=0
 alterparam release=2u
 reset
 tran 1n 5u 0 2n
 wrdata startup_release.txt i(vmeter_core)
+wrdata hold_release.txt i(vmeter_hold)
 alterparam ramp=1
 alterparam release=1p
 reset
 tran 1n 4u 0 2n
 wrdata startup_ramp.txt i(vmeter_core)
+wrdata hold_ramp.txt i(vmeter_hold)
 .endc
 .end

@@ -236,9 +236,9 @@ def run_startup(arguments):
     for path, start, name in ((arguments.release, arguments.release_start, "release"), (arguments.ramp, arguments.ramp_start, "ramp")):
         times, values = read_waveform(path)
         time = settling_time(times, values, start, arguments.tolerance)
-        print(f"startup_{name}_us = {time * 1e6:.6g}")
+        print(f"{arguments.name}_{name}_us = {time * 1e6:.6g}")
         worst = max(worst, time)
-    print(f"startup_us = {worst * 1e6:.6g}")
+    print(f"{arguments.name}_us = {worst * 1e6:.6g}")
 
 
 def run_snr(arguments):
@@ -311,6 +311,7 @@ def main(argv=None):
     one.add_argument("--ramp", required=True)
     one.add_argument("--ramp-start", type=float, required=True)
     one.add_argument("--tolerance", type=float, default=0.02)
+    one.add_argument("--name", default="startup")
     one.set_defaults(run=run_startup)
     one = commands.add_parser("snr")
     one.add_argument("log")

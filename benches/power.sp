@@ -31,20 +31,17 @@ xaarix in out vcal clk rst_n enable test ready vdd vddd 0 aarix
 cload out 0 200f
 cready ready 0 10f
 
-* The input starts near its active level, as after an acquisition. 0.46 V below vdd is within 10 mV above the
-* hold level at ss_cold and below it at tt and ff_hot, where the hold's diode pulls it up at once.
-.ic v(in)={vdd-0.46}
-
 .control
 save i(vdd) i(vddd) v(vdd) v(vddd)
-tran 2n 2.5u 0 2n
+tran 2n 4.5u 0 2n
 rusage time
 meas tran idd_down avg i(vdd) from=0.3u to=0.8u
 meas tran iddd_down avg i(vddd) from=0.3u to=0.8u
-meas tran idd_active avg i(vdd) from=2.0u to=2.5u
-meas tran iddd_active avg i(vddd) from=2.0u to=2.5u
-meas tran vdd_level avg v(vdd) from=2.0u to=2.5u
-meas tran vddd_level avg v(vddd) from=2.0u to=2.5u
+* active window after settle has opened (about 3.85 us), with the counter still running until ready
+meas tran idd_active avg i(vdd) from=4.0u to=4.5u
+meas tran iddd_active avg i(vddd) from=4.0u to=4.5u
+meas tran vdd_level avg v(vdd) from=4.0u to=4.5u
+meas tran vddd_level avg v(vddd) from=4.0u to=4.5u
 let pd_current_ua = -(idd_down + iddd_down) * 1e6
 let pd_digital_ua = -iddd_down * 1e6
 let power_mw = -(idd_active * vdd_level + iddd_active * vddd_level) * 1e3

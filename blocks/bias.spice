@@ -3,16 +3,9 @@
 .subckt bias vrep vgf ib_core ib_shaper ib_hold bias_en vdd vddd vss
 
 * enable level shifter
-XMI1 enable_low_n bias_en vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMI2 enable_low_n bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XML1 shifted_n bias_en vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XML2 shifted enable_low_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XML3 shifted_n shifted vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XML4 shifted shifted_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMD1 disable shifted vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMD2 disable shifted vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMD3 enable disable vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMD4 enable disable vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMinvn en_b bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMinvp en_b bias_en vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xshift_en bias_en en_b en_hv en_hv_b vdd vss level_shift
 
 * beta multiplier, 3.9 uA a branch
 XMN1 beta_n beta_n vss vss sg13_lv_nmos w=10u l=1u as=3p ad=3p ps=20.6u pd=20.6u $ gm/ID 23, 1 um table
@@ -21,12 +14,12 @@ XR1 beta_source vss vss rppd w=0.5u l=40u
 XMP1 beta_n beta_p vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=0.6p ad=0.6p ps=5.2u pd=5.2u $ gm/ID 9, 2 um table
 XMP2 beta_p beta_p vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=0.6p ad=0.6p ps=5.2u pd=5.2u
 * At ff_hot a powered-down XMN2 would leak about 1 uA with vdd on its drain, so its drain is cut
-XMX beta_drain enable beta_p vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMX beta_drain en_hv beta_p vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * start-up
-XMS1 startup disable vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ 0.3 uA pull-up
+XMS1 startup en_hv_b vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ 0.3 uA pull-up
 XMS2 startup beta_n vss vss sg13_lv_nmos w=10u l=1u as=3p ad=3p ps=20.6u pd=20.6u $ copy of XMN1
-XMS3 startup disable vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMS3 startup en_hv_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMS4 beta_p startup beta_n vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * vgs over rppd
@@ -55,21 +48,21 @@ XMV5 ctat_2 ctat_p ctat_1 vdd bias_pmos_stack
 XMV6 generator_n ctat_p ctat_2 vdd bias_pmos_stack
 XMV7 generator_n generator_n vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.3p ad=0.3p ps=4.4u pd=4.4u $ gm/ID 28, 62 nA
 XMV8 vgf sink_gate vss vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ one finger of XMV7
-XMV9 sink_gate enable generator_n vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMV9 sink_gate en_hv generator_n vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMU vgf vgf unit_source vdd sg13_lv_pmos w=16u l=10u ng=16 as=2.4p ad=2.4p ps=20u pd=20u
-XMW unit_source disable vrep vdd sg13_lv_pmos w=2u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMW unit_source en_hv_b vrep vdd sg13_lv_pmos w=2u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * power-down clamps
 * An NMOS on vgf leaks nanoamperes at ff_hot, so vgf is parked low by turning XMV8 fully on instead
-XMC1 beta_p enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMC2 ctat_p enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMC3 beta_n disable vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMC4 ctat_gate disable vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMC5 generator_n disable vss vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMC6 sink_gate enable vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC1 beta_p en_hv vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC2 ctat_p en_hv vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC3 beta_n en_hv_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMC4 ctat_gate en_hv_b vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMC5 generator_n en_hv_b vss vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMC6 sink_gate en_hv vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * always-on hold current
-XMhold_sink ib_hold vdd vss vss sg13_lv_nmos w=1.05u l=100u as=0.32p ad=0.32p ps=2.7u pd=2.7u
+Xhold_reference ib_hold vdd vss hold_reference
 
 * wire loads
 cw_ib_core ib_core vss 20f

@@ -36,6 +36,11 @@ XMfsink out sink_bias sink_foot vss sg13_lv_nmos w=40u l=2u ng=8 as=6.6p ad=6p p
 * full supply then sits across the follower gate and tunnels as much.
 XMfoot sink_foot enable_vdd vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.5p ps=14.6u pd=11u
 
+* output filter
+* The follower's own noise is white up to its bandwidth into the load, which adds more than the shaper
+* itself at ff_hot. About 3.7 pF at out limits it to about 20 MHz.
+XCo out vss cap_cmim w=50u l=50u
+
 * bias from ib_shaper
 * The sink gate is filtered at 6.4 kHz, because the noise of the bias block reaches the input mostly through
 * this gate. The filter is bypassed while settle is high and tied to the diode while powered down.

@@ -181,6 +181,15 @@ def test_startup_reports_the_slower_case_in_either_order(tmp_path, capsys):
         assert float(lines["startup_us"]) == pytest.approx(0.3 * math.log(50), abs=0.003)
 
 
+def test_startup_names_its_figures(tmp_path, capsys):
+    write_waveform(tmp_path / "slow.txt", *exponential(1e-6, 300e-9, 10e-6, 4e-6))
+    assert measure.main(["startup", "--name", "hold_startup", "--release", str(tmp_path / "slow.txt"),
+                         "--release-start", "1e-6", "--ramp", str(tmp_path / "slow.txt"), "--ramp-start", "1e-6"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert sorted(lines) == ["hold_startup_ramp_us", "hold_startup_release_us", "hold_startup_us"]
+    assert float(lines["hold_startup_us"]) == pytest.approx(0.3 * math.log(50), abs=0.003)
+
+
 def test_a_reference_that_never_starts_fails(tmp_path):
     times = [k * 1e-9 for k in range(3000)]
     write_waveform(tmp_path / "dead.txt", times, [0.0] * len(times))
