@@ -11,13 +11,17 @@ export TMPDIR ?= /tmp
 
 BENCHES := enc pulse inl inject wake power stability bias strip
 
-.PHONY: all tables logic strip check test signoff demo clean $(addprefix bench-,$(BENCHES))
+.PHONY: all tables sizing logic strip check test signoff demo clean $(addprefix bench-,$(BENCHES))
 
 all: logic strip
 
 # gm/ID tables
 tables:
 	$(PYTHON) tools/gmid.py --out tools/gmid
+
+# sizing table of every MOS device in the channel, from an operating point of the schematic
+sizing:
+	$(PYTHON) tools/sizing.py --corner $(CORNER)
 
 # sequencer: Yosys to kit cells, then a SPICE subcircuit for the power testbench and an Icarus build for d_cosim
 logic: $(SEQ)/sequencer.spice $(SEQ)/sequencer_cosim.vvp
