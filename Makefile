@@ -9,15 +9,19 @@ CONFIG := signoff/aarix.toml
 SEQ := build/seq
 export TMPDIR ?= /tmp
 
-BENCHES := enc pulse inl inject wake power stability bias strip
+BENCHES := enc pulse inl inject wake power stability bias strip hold wake_strip
 
-.PHONY: all tables sizing logic strip check test signoff demo clean $(addprefix bench-,$(BENCHES))
+.PHONY: all tables sizing crossings logic strip check test signoff demo clean $(addprefix bench-,$(BENCHES))
 
 all: logic strip
 
 # gm/ID tables
 tables:
 	$(PYTHON) tools/gmid.py --out tools/gmid
+
+# shortest testbenches at the crossings of the ranges, outside the sign-off
+crossings: all
+	tools/crossings.sh
 
 # sizing table of every MOS device in the channel, from an operating point of the schematic
 sizing:

@@ -22,6 +22,21 @@ the entry.
   in parallel at 16 nA, which keeps the same gate voltage and settles within 2 mV in about 7.5 us.
 - **An estimated 1 uA of power-down leakage** through the 80/1 um beta-multiplier device with vdd on its drain.
   Fixed by cutting its drain with a switch; the block then draws 71 nA powered down at ff_hot.
+- **The input hold's current followed supply and temperature only.** It came from a 1.05/100 um NMOS with its gate
+  on vdd, which gave 1.0 uA at ss, 1.08 V and 85 C and 2.9 uA at ff, 1.32 V and -20 C while M1's current is held by
+  the bias block. The held input sat +9.4 mV above its active level at the first of those crossings and -34.7 mV
+  below at the second. Fixed by an always-on reference of its own (blocks/hold_reference.spice), a small copy of the
+  bias block's mix of a beta-multiplier current and a Vgs-over-rppd current. The hold then sits 12.8 to 23.9 mV below
+  the active input over the three corners and six crossings (`tools/crossings.sh hold` and
+  `signoff sim signoff/aarix.toml hold`).
+- **The first hold reference ran near zero current at ss_cold.** With 0.5 um wide reference devices the beta
+  multiplier left only 2 to 26 mV across its resistor in place of about 60 mV, and its start-up pull-up (0.15/100 um)
+  was as strong as the detector that should turn it off, so the start-up device stayed on and the output moved by
+  20% with the supply. Seen in a deck of the reference alone, not kept in the tree. Fixed with 4/1 um reference
+  devices (K = 8 by eight fingers of the same width) and a detector four times as wide as the reference diode.
+- **The hold reference took 2.7 us to start at ss_cold** after its mirrors were lengthened to 4 um for matching, with
+  two 0.15/100 um pull-ups in series. Fixed with one pull-up and a 1/1 um start-up device, which start it within
+  1.2 us of the supply ramp (`signoff sim signoff/aarix.toml bias --corner ss_cold`, hold_startup_us).
 - **A deck parameter named `ln`** collides with ngspice's function of that name and breaks every kit MOS model.
 
 ## Charge amplifier
@@ -48,6 +63,13 @@ the entry.
 - **ENC of 511 e at ff_hot** after the core filters. The bias block's noise then reached the input through the
   shaper's unfiltered sink gate. Fixed by the same filter on that gate, bypassed while settle is high, which gave
   363 e at tt, 316 e at ss_cold and 438 e at ff_hot (`signoff sim signoff/aarix.toml enc --corner X`).
+- **ENC margin of 2% at ff_hot** (439.5 e at 10 pF). The gate current of M2 dropped 10 mV across its 5 MOhm filter,
+  which cost 2 to 13% of M1's current at the fast corners. Half the filter resistance with twice the capacitance
+  gained only 3 e, and 15% more current in M1 (M2 and its replica widened together, so vrep still follows in within
+  1 mV) gave 427.6 e. About 140 e of the rest (in quadrature) was the source follower's own white noise, which runs
+  up to its bandwidth of several hundred MHz into 200 fF. Fixed by 3.7 pF of cap_cmim at out, which gave 333 e at tt, 404 e at
+  ff_hot and at most 404 e at the six crossings (`signoff sim signoff/aarix.toml enc --corner X`,
+  `tools/crossings.sh enc`).
 
 ## Shaper
 
