@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 
 BENCHES := enc pulse inl inject wake power stability bias strip hold wake_strip
 
-.PHONY: all tables sizing crossings logic strip check test signoff demo clean $(addprefix bench-,$(BENCHES))
+.PHONY: all tables sizing crossings noise logic strip check test signoff demo clean $(addprefix bench-,$(BENCHES))
 
 all: logic strip
 
@@ -22,6 +22,10 @@ tables:
 # shortest testbenches at the crossings of the ranges, outside the sign-off
 crossings: all
 	tools/crossings.sh
+
+# ENC contributions at one corner, by changing one part at a time
+noise: all
+	$(PYTHON) tools/noise_breakdown.py --corner $(if $(filter tt,$(CORNER)),ff_hot,$(CORNER))
 
 # sizing table of every MOS device in the channel, from an operating point of the schematic
 sizing:
