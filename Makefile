@@ -5,6 +5,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CORNER ?= tt
+NOISE_CORNER ?= ff_hot
 CONFIG := signoff/aarix.toml
 SEQ := build/seq
 export TMPDIR ?= /tmp
@@ -25,7 +26,7 @@ crossings: all
 
 # ENC contributions at one corner, by changing one part at a time
 noise: all
-	$(PYTHON) tools/noise_breakdown.py --corner $(if $(filter tt,$(CORNER)),ff_hot,$(CORNER))
+	$(PYTHON) tools/noise_breakdown.py --corner $(NOISE_CORNER)
 
 # sizing table of every MOS device in the channel, from an operating point of the schematic
 sizing:
