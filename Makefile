@@ -11,9 +11,9 @@ export TMPDIR ?= /tmp
 
 BENCHES := enc pulse inl inject wake power stability bias strip
 
-.PHONY: all tables logic strip check test signoff demo clean $(addprefix bench-,$(BENCHES))
+.PHONY: all tables logic strip layout picture check test signoff demo clean $(addprefix bench-,$(BENCHES))
 
-all: logic strip
+all: logic strip layout
 
 # gm/ID tables
 tables:
@@ -45,6 +45,22 @@ strip: build/strip/strip_network.spice
 build/strip/strip_network.spice: tools/strip.py
 	$(PYTHON) tools/strip.py --out $@
 
+# drawn core: PCells by KLayout, placed and wired by gdstk, then Magic's netlist with its fingers merged
+LAYOUT := build/layout
+
+layout: $(LAYOUT)/core.gds $(LAYOUT)/core_extracted.spice
+
+$(LAYOUT)/core.gds: layout/core.py layout/pcell.py blocks/csa.spice blocks/inject.spice
+	$(PYTHON) layout/core.py --out $@
+
+$(LAYOUT)/core_extracted.spice: $(LAYOUT)/core.gds layout/fingers.py blocks/core.spice
+	signoff extract signoff/core.toml core -D fingers= --to $(LAYOUT)/magic -j 1
+	$(PYTHON) layout/fingers.py $(LAYOUT)/magic/core.spice --out $@
+
+# picture of the layout for the documents (committed)
+picture: $(LAYOUT)/core.gds
+	$(PYTHON) layout/picture.py $< doc/core_layout.png 1600 1000
+
 # one testbench at one corner, e.g. make bench-pulse CORNER=ss_cold
 $(addprefix bench-,$(BENCHES)): bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
@@ -59,6 +75,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 check: test signoff

@@ -4,5 +4,4 @@
 + inject inject_b vdd vss
 Xcsa in csa_out fb vrep vgf nbias_f ncas_f pbias_f pcas_f ib_hold en_hv en_hv_b settle settle_hv_b vdd vss csa
 Xinject in vcal inject inject_b vss inject
-Cw_vcal vcal vss 10f
 .ends core

@@ -47,10 +47,4 @@ XMhold ib_hold ib_hold vdd vdd sg13_lv_pmos w=4u l=0.35u as=1.2p ad=1.2p ps=8.6u
 XMhold_n in en_hv_b ib_hold vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMhold_p in en_hv ib_hold vdd sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* wire loads
-Cw_in in vss 20f
-Cw_fold fold vss 30f
-Cw_csa_out csa_out vss 20f
-Cw_fb fb vss 10f
-
 .ends csa

@@ -8,6 +8,4 @@ XCinj in plate cap_cmim w=4.03u l=4.03u
 XMcal plate inject vcal vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMgnd plate inject_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-Cw_plate plate vss 2f
-
 .ends inject
