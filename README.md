@@ -86,6 +86,37 @@ bias filters are still charging. Once settled, the analog supply draws 1.14 mW a
 1.27 mW at ff_hot (settled_analog_mw of the wake testbench, 24 to 25.9 us, in the same run); the sequencer's
 supply is not in that figure.
 
+## Layout
+
+The core (charge amplifier and injection, `blocks/core.spice`) is drawn. Its transistors and capacitors are the
+kit's PCells, each made by KLayout in batch (`layout/pcell.py`), and `layout/core.py` places and wires them by
+coordinates with gdstk. Every size is read from `blocks/csa.spice` and `blocks/inject.spice`, so a changed
+device is redrawn by `make layout`. The bias legs, filters and control levels (`core_bias`) are not drawn yet.
+
+![core layout](doc/core_layout.png)
+
+M1 and its replica share one diffusion of 12.5 um fingers with M1r's ten fingers in the centre and a tied-off
+dummy at each end. The folding sink is split the same way around M2r. The NMOS sit in ptap rings, the PMOS share
+one N-well with ntap strips along the rows. The input node runs as one Metal2 strap over the gate bars of M1 and
+goes straight up to the top plates of Cf and Cinj, and vcal leaves the injection switch upwards, away from it.
+
+Magic extracts one transistor a finger (236 for the core, against 17 in the schematic). With that netlist the pulse
+testbench took 13.9 s at tt, against 5.3 s on the schematic. Gates bent over the active to join the fingers are not
+allowed (Gat.f), so `layout/fingers.py` merges the parallel fingers of Magic's netlist back into multi-finger
+devices, with the summed widths and junction areas and every wiring capacitor kept, and the pulse testbench takes
+7.1 s. Both configurations simulate that netlist (`extracted` in their `[[cell]]`), and `signoff/core.toml` signs
+off the core alone: DRC, LVS, the extraction and the charge step at csa_out (`benches/core_step.sp`).
+
+Note that PSP does not treat the two forms alike. One device of 160 fingers has about 7% less gate capacitance
+than 160 devices of one finger at the same bias, and the charge gain of the pulse testbench reads 8.41 mV/fC on
+the merged netlist and 7.94 mV/fC on Magic's. The merged form is the one the schematic uses.
+
+| figure | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| csa_step_mv_per_fc (core_step, at least 3.5, at most 5.5) | 4.36 | 4.05 | 4.48 | mV/fC |
+
+`make picture` redraws `doc/core_layout.png` from the built GDS.
+
 ## Commands
 
 A typical-corner demonstration of the channel (pulse response, noise and the power-up sequence through the
@@ -98,12 +129,12 @@ The tests and the whole sign-off, as CI runs them:
     make check
 
 `make check` runs the pytest suite of the measurement scripts and the strip generator, then
-`signoff run signoff/aarix.toml`. One testbench at one corner is `make bench-pulse CORNER=ss_cold`.
+`signoff run signoff/core.toml` and `signoff run signoff/aarix.toml`. One testbench at one corner is `make bench-pulse CORNER=ss_cold`.
 
 ## Required tools
 
 The checkout needs ngspice 45 with OSDI and the Icarus Verilog co-simulation (`ivlng`), Yosys with `read_slang`,
-Icarus Verilog, Python 3 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+Icarus Verilog, Python 3 with pytest, gdstk and KLayout's Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command. Only a last line of `SIGNOFF PASS` from `signoff run` means that the design is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
