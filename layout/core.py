@@ -211,9 +211,6 @@ def build(devices, folder):
         fingers = fingers or ng
         return Mos(d, cells, "pmos" if "pmos" in model else "nmos", w / ng * fingers, l, fingers, x, y)
 
-    def dummy(like, x, y):
-        return Mos(d, cells, like.kind, like.strips[0][3] - like.strips[0][1], like.l, 1, x, y)
-
     def cap(name, x, y):
         values = devices[name][2]
         w, l = values["w"] * 1e6, values["l"] * 1e6
@@ -229,7 +226,7 @@ def build(devices, folder):
     sink_left = mos("XM2", after(dummy_left), base, half)
     replica = mos("XM2r", sink_left.active[2] + 0.6, base + (m2[0] / m2[2] - size("XM2r")[0]) / 2)
     sink_right = mos("XM2", replica.active[2] + 0.6, base, m2[2] - half)
-    dummy_right = dummy(sink_right, after(sink_right), base)
+    dummy_right = Mos(d, cells, "nmos", m2[0] / m2[2], m2[1], 1, after(sink_right), base)
     foot = mos("XMfoot", 94.0, base)
     foot_replica = mos("XMfootr", foot.active[2] + 1.0, base)
     cascode = mos("XM3", foot_replica.active[2] + 3.0, base)
@@ -245,6 +242,8 @@ def build(devices, folder):
         device.strip_via(j, 11.0, 2)
     replica.bus([0], 7.5)
     replica.bus([1], 9.5)
+    # The dummies share a diffusion with the sources of M2, so gate and outer strip go to sink_foot as well.
+    # LVS drops them as shorted devices.
     for device in (dummy_left, dummy_right):
         finger = device.fingers[0]
         d.box(POLY, finger[0], base - 0.62, finger[2], finger[1] + 0.01)
@@ -334,7 +333,6 @@ def build(devices, folder):
         d.box(CONT, x - 0.08, row - 0.65, x + 0.08, row - 0.49)
     d.metal(1, 0.0, row - 2.4, dummy_end.active[2], row - 0.4)
     tie_strip(d, cells, "ntap1", 0.0, row - 2.6, 147.0, row - 1.6)
-    d.metal(1, 140.0, row - 2.4, 147.0, row - 1.8)
 
     d.metal(2, input_left.strips[1][0] - 0.1, 48.5, input_right.strips[-2][2] + 0.1, 49.5)
     for device in (input_left, input_right):
