@@ -115,7 +115,8 @@ the merged netlist and 7.94 mV/fC on Magic's. The merged form is the one the sch
 |---|---|---|---|---|
 | csa_step_mv_per_fc (core_step, at least 3.5, at most 5.5) | 4.36 | 4.05 | 4.48 | mV/fC |
 
-`make picture` redraws `doc/core_layout.png` from the built GDS.
+The planted layout fault of that configuration (`tests/faults/open_feedback_plate.patch`) leaves the top plate of
+Cf off the input strap, which LVS must catch. `make picture` redraws `doc/core_layout.png` from the built GDS.
 
 ## Commands
 
