@@ -16,8 +16,9 @@ Xshift_en bias_en en_b en_hv en_hv_b vdd vss level_shift
 Xshift_settle settle settle_b settle_hv settle_hv_b vdd vss level_shift
 
 * reference diode for the 10 uA from the bias block
-* Every NMOS mirror device is at L 2.8 um with M2, so the ratios scale by width alone.
-XMref ib_core ib_core vss vss sg13_lv_nmos w=2.25u l=2.8u as=0.68p ad=0.68p ps=5.1u pd=5.1u
+* Every NMOS mirror device is at L 2.8 um with M2, so the ratios scale by width alone. The diode is narrower
+* than the legs so that M2 and every leg carry 12% more than the reference.
+XMref ib_core ib_core vss vss sg13_lv_nmos w=2u l=2.8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * load bias, 10 uA
 * The three legs run at 10 uA so that they slew the filter capacitors within the settle phase.

@@ -8,12 +8,12 @@
 XM1 fold in vdd vdd sg13_lv_pmos w=2000u l=0.35u ng=160 as=300p ad=300p ps=2000u pd=2000u
 
 * folding sink
-XM2 fold nbias_f sink_foot vss sg13_lv_nmos w=156.8u l=2.8u ng=14 as=23.5p ad=23.5p ps=171u pd=171u
+XM2 fold nbias_f sink_foot vss sg13_lv_nmos w=140u l=2.8u ng=14 as=21p ad=21p ps=154u pd=154u
 
 * sink footer
 * It stacks a second off device under M2, which alone would leak about 1.7 uA at ff_hot with
 * the full supply across it.
-XMfoot sink_foot en_hv vss vss sg13_lv_nmos w=112u l=0.13u ng=10 as=16.8p ad=16.8p ps=123u pd=123u
+XMfoot sink_foot en_hv vss vss sg13_lv_nmos w=100u l=0.13u ng=10 as=15p ad=15p ps=110u pd=110u
 
 * cascode
 XM3 csa_out ncas_f fold vss sg13_lv_nmos w=32u l=0.5u ng=4 as=4.8p ad=4.8p ps=36u pd=36u
@@ -26,8 +26,8 @@ XM5 csa_out pcas_f load_mid vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=24p ad=24p p
 * replica of M1 at 1/16 and its sink
 * XM2r is trimmed below 1/16 of M2 so that vrep stays within 2 mV of in against the DIBL of the short M1.
 XM1r vrep vrep vdd vdd sg13_lv_pmos w=125u l=0.35u ng=10 as=18.8p ad=18.8p ps=130u pd=130u
-XM2r vrep nbias_f replica_foot vss sg13_lv_nmos w=8.5u l=2.8u as=2.55p ad=2.55p ps=17.6u pd=17.6u
-XMfootr replica_foot en_hv vss vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+XM2r vrep nbias_f replica_foot vss sg13_lv_nmos w=7.6u l=2.8u as=2.28p ad=2.28p ps=15.8u pd=15.8u
+XMfootr replica_foot en_hv vss vss sg13_lv_nmos w=5.4u l=0.13u as=1.62p ad=1.62p ps=11.4u pd=11.4u
 
 * feedback
 XCf in fb cap_cmim w=10.8u l=10.8u
