@@ -1,5 +1,6 @@
 Aarix core alone: charge amplifier step at csa_out for 4 fC at 10 pF
 .include ../blocks/bias.spice
+.include ../blocks/hold_reference.spice
 .include ../blocks/core_bias.spice
 .include ../blocks/level_shift.spice
 .param vdd=1.2 vddd=1.2

@@ -252,3 +252,31 @@ def test_bad_input_fails_without_figures(tmp_path, case):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.strip()
+
+
+def labelled(path, names, cell="core"):
+    library = gdstk.Library()
+    top = library.new_cell(cell)
+    top.add(*[gdstk.rectangle((x0, y0), (x1, y1), layer=l, datatype=d) for (l, d), x0, y0, x1, y1 in tie()])
+    for k, name in enumerate(names):
+        top.add(gdstk.Label(name, (k, 0), layer=METAL1[0], texttype=25))
+    library.write_gds(str(path))
+    return path
+
+
+def test_every_port_of_the_netlist_is_labelled(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("* extracted\n.subckt core in out\n+ vdd vss\nX0 out in vdd vdd sg13_lv_pmos w=1u l=1u\n.ends\n")
+    values = parse(run(labelled(tmp_path / "core.gds", ["in", "out", "vdd", "vss"]), "--netlist", str(netlist)))
+    assert values["ports_labelled"] == 4
+
+
+@pytest.mark.parametrize("case", ["unlabelled", "no_subcircuit", "missing"])
+def test_a_layout_that_is_not_the_netlist_fails(tmp_path, case):
+    netlist = tmp_path / "core.spice"
+    if case != "missing":
+        name = "other" if case == "no_subcircuit" else "core"
+        netlist.write_text(f".subckt {name} in out vdd vss\n.ends\n")
+    result = run(labelled(tmp_path / "core.gds", ["in", "out", "vdd"]), "--netlist", str(netlist))
+    assert result.returncode != 0
+    assert result.stdout == ""

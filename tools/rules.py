@@ -97,14 +97,47 @@ def wide_space_violations(metal, wide_source, rule, dbu):
     return pairs.polygons().merged().count()
 
 
+def subcircuit_ports(path, name):
+    if not Path(path).is_file():
+        sys.exit(f"rules: no such netlist: {path}")
+    lines = Path(path).read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for following in lines[number + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    sys.exit(f"rules: {path} has no subcircuit {name}")
+
+
+def labels(layout, cell):
+    texts = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                texts.add(shape.text_string)
+    return texts
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", help="netlist whose subcircuit of the top cell's name must have every port labelled")
     arguments = parser.parse_args()
 
     layout, cell = load(arguments.gds, arguments.cell)
     dbu = layout.dbu
+
+    # The layout measured must be the one the netlist was extracted from, so every port is a label of the top cell
+    if arguments.netlist:
+        ports = subcircuit_ports(arguments.netlist, cell.name)
+        missing = sorted(set(ports) - labels(layout, cell))
+        if missing:
+            sys.exit(f"rules: ports of {cell.name} without a label in {arguments.gds}: {' '.join(missing)}")
 
     # latch-up: N+ and ptap in the substrate
     activ = region(layout, cell, ACTIV)
@@ -123,6 +156,8 @@ def main():
     topmetal2 = region(layout, cell, TOPMETAL2)
     topmetal2_wide = wide_space_violations(topmetal2, topmetal2 - region(layout, cell, IND), TOPMETAL2_WIDE, dbu)
 
+    if arguments.netlist:
+        print(f"ports_labelled = {len(ports)}")
     print(f"lu_b_nplus_areas = {nplus.count()}")
     print(f"lu_b_violations = {far.count()}")
     print(f"lu_b_worst_um = {worst:.3f}")
