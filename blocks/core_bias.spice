@@ -37,11 +37,10 @@ XM11 ncas ncas vss vss sg13_lv_nmos w=2.4u l=10u as=0.72p ad=0.72p ps=5.4u pd=5.
 * noise filters
 * Each filter is bypassed by a transmission gate while settle is high, so that the gates reach their level
 * within the settle phase. A single device is too weak there at ss_cold.
-XRf1 ib_core nbias_f vss rhigh w=0.5u l=850u
+XRf1 ib_core nbias_f vss rhigh w=0.5u l=1700u
 XMf1n ib_core settle_hv nbias_f vss sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 XMf1p ib_core settle_hv_b nbias_f vdd sg13_lv_pmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XCf1a nbias_f vss cap_cmim w=115u l=115u
-XCf1b nbias_f vss cap_cmim w=115u l=115u
+XCf1 nbias_f vss cap_cmim w=115u l=115u
 
 XRf2 pbias pbias_f vss rhigh w=0.5u l=1700u
 XMf2n pbias settle_hv pbias_f vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u

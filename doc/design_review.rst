@@ -142,3 +142,83 @@ pending list (``signoff/pending``).
      - Every PMOS switch on vdd is driven through a level shifter supplied from vdd.
      - wake_split_supply row (wake testbench at ff_hot with vddd at 1.08 V)
      - yes
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and run at six crossings of the ranges outside the sign-off
+(slow at 1.32 V and -20 C, fast at 1.08 V and 85 C, fast and hot with slow passives, slow and cold with fast
+passives, slow at 1.08 V and 85 C, fast at 1.32 V and -20 C). Its plan revision was then read against the built
+netlists with short runs. No limit of the specification was eased. The crossing runs of the repaired channel are
+in ``doc/crossings.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - R16
+     - The input hold's current came from a long NMOS on vdd and followed supply and temperature only. The held
+       input sat +9.4 mV above its active level at ss, 1.08 V, 85 C and -34.7 mV at ff, 1.32 V, -20 C, and a
+       4 fC pulse on the strip network read 18.6% low 10 us after enable at the first of these.
+     - blocks wake_up on a strip
+     - An always-on reference of its own in the bias block (beta-multiplier and Vgs-over-rppd currents mixed as
+       in the main bias), with a start-up that lets go once the reference runs. The hold sits 13 to 25 mV below
+       the active input over the corners and crossings.
+     - input_hold (10 mismatch samples), input_hold_slow_hot, input_hold_fast_cold, wake_strip_slow_hot and
+       hold_startup rows (hold, wake_strip and bias testbenches)
+     - yes
+   * - R17
+     - power_mw was read inside the settle phase, where the bias filters still charge.
+     - blocks active_power (wrong window)
+     - The power testbench runs to 4.5 us and reads power_mw from 4.0 to 4.5 us, after settle has opened and
+       with the counter still running.
+     - active_power row (power testbench at tt)
+     - yes
+   * - R18
+     - pd_current_ua was read while the hold charged the input from the testbench's initial condition.
+     - risks powerdown_current
+     - The initial condition is gone, so the input starts at its held level from the operating point.
+     - powerdown_current row (power testbench at every corner)
+     - yes
+   * - R19
+     - ENC of 439.5 e at ff_hot and 443.1 e at ff, 1.08 V, 85 C left under 3% before layout.
+     - risks enc_10pf on the extracted core
+     - M1 at 12% more current (a narrower reference diode in the core bias), half the filter resistance on the
+       sink gate with twice its capacitance, and 3.7 pF at out against the follower's wideband noise.
+     - enc_10pf row on the extracted core; enc at the crossings in ``doc/crossings.md``; breakdown by
+       ``tools/noise_breakdown.py``
+     - yes
+   * - R20
+     - 1 V of ac on vdd gave 66,000 e per mV of ripple with the detector on ground and 4,200 e per mV with it
+       on vdd. No testbench had supply ripple.
+     - risks use in a system
+     - The detector returns to vdd, stated in the README. A psrr testbench prints electrons per mV of vdd
+       ripple at the worst frequency from 10 kHz to 10 MHz.
+     - psrr stretch row (psrr testbench at every corner)
+     - yes
+   * - R21
+     - The charge gain fell 13.8 to 18.6% from 0 to 20 pF, and the neighbour strip read 12.7% against 6.6% for
+       an ideal amplifier.
+     - costs margin and crosstalk
+     - No buffer yet. Both figures are printed as stretch rows.
+     - gain_vs_detector (enc testbench) and strip_neighbour (strip testbench) stretch rows
+     - yes
+   * - R22
+     - At ff_hot node a sat 27 mV above node b and a 4 fC pulse still stood at 2 to 3% of its peak 2 us after
+       the charge.
+     - costs rate and baseline
+     - Rpz and the shaper's input device reworked so that a and b agree at every corner.
+     - pz_voltage row and pz_tail stretch row (pulse testbench, 10 mismatch samples)
+     - yes
+   * - R23
+     - Rf saturates near 1 to 1.7 nA, so csa_out returns as a ramp after a large pulse.
+     - datasheet
+     - The recovery after 16 fC and the highest rate at 4 fC belong in the datasheet.
+     - datasheet (not written yet, on the pending list)
+     - no
