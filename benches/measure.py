@@ -66,14 +66,43 @@ def read_values(path, names):
 
 # pulse response
 
+def read_pair(path):
+    """Times and two waveforms from a wrdata file of two vectors (time, first, time, second)."""
+    rows = read_columns(path, 4)
+    if any(row[0] != row[2] for row in rows):
+        raise MeasureError(f"{path}: the two vectors have different times")
+    times = [row[0] for row in rows]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return times, [row[1] for row in rows], [row[3] for row in rows]
+
+
+def baseline(times, volts, start, span=200e-9):
+    """Mean of the waveform over span before start."""
+    before = [v for t, v in zip(times, volts) if start - span <= t < start]
+    if len(before) < 2:
+        raise MeasureError(f"the waveform has no baseline in the {span:g} s before {start:g} s")
+    return sum(before) / len(before)
+
+
+def value_at(times, volts, when):
+    """The waveform linearly interpolated at `when`, which must lie inside it."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"the waveform ends at {times[-1]:g} s, before {when:g} s")
+    for k in range(1, len(times)):
+        if times[k] >= when:
+            t0, t1, v0, v1 = times[k - 1], times[k], volts[k - 1], volts[k]
+            return v1 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    return volts[-1]
+
+
 def pulse(times, volts, start, window=2e-6, baseline_span=200e-9):
     """(amplitude, peaking time) of a positive pulse whose charge arrives at `start`.
     The baseline is the mean over baseline_span before start; the peak is interpolated by a parabola."""
-    before = [v for t, v in zip(times, volts) if start - baseline_span <= t < start]
     after = [(t, v) for t, v in zip(times, volts) if start <= t <= start + window]
-    if len(before) < 2 or len(after) < 3:
+    if len(after) < 3:
         raise MeasureError(f"the waveform does not cover {start:g} s with its baseline and {window:g} s after it")
-    baseline = sum(before) / len(before)
+    baseline_level = baseline(times, volts, start, baseline_span)
     index = max(range(len(after)), key=lambda k: after[k][1])
     if index in (0, len(after) - 1):
         raise MeasureError(f"no pulse peaks inside the window after {start:g} s")
@@ -87,10 +116,24 @@ def pulse(times, volts, start, window=2e-6, baseline_span=200e-9):
         if a < 0 and t0 <= -b / (2 * a) <= t2:
             peak_time = -b / (2 * a)
             peak = v1 + a * (peak_time * peak_time - t1 * t1) + b * (peak_time - t1)
-    amplitude = peak - baseline
+    amplitude = peak - baseline_level
     if amplitude <= 0:
         raise MeasureError(f"no positive pulse after {start:g} s")
     return amplitude, peak_time - start
+
+
+def tail_pct(times, volts, start, amplitude, delay=2e-6, baseline_span=200e-9):
+    """What is left of a pulse `delay` after its charge, as a signed share of its amplitude."""
+    if amplitude <= 0:
+        raise MeasureError("the tail needs a positive pulse amplitude")
+    level = value_at(times, volts, start + delay) - baseline(times, volts, start, baseline_span)
+    return level / amplitude * 100
+
+
+def pz_voltage_mv(times, a_volts, b_volts, start, baseline_span=200e-9):
+    """Mean voltage across Rpz, v(a) - v(b), before the charge arrives."""
+    difference = [a - b for a, b in zip(a_volts, b_volts)]
+    return baseline(times, difference, start, baseline_span) * 1e3
 
 
 def gain_mv_per_fc(amplitude, charge_fc):
@@ -210,6 +253,14 @@ def run_pulse(arguments):
     print(f"gain_mv_per_fc = {gain_mv_per_fc(amplitude, arguments.charge):.6g}")
     print(f"peaking_ns = {peaking * 1e9:.6g}")
 
+    # The row bounds the size of the residual, so tail_pct is unsigned and its sign is printed apart.
+    tail = tail_pct(times, volts, arguments.start, amplitude)
+    print(f"tail_pct = {abs(tail):.6g}")
+    print(f"tail_signed_pct = {tail:.6g}")
+
+    pz_times, a_volts, b_volts = read_pair(arguments.pz)
+    print(f"pz_voltage_mv = {pz_voltage_mv(pz_times, a_volts, b_volts, arguments.start):.6g}")
+
 
 def pulse_pair(path, reference_start, other_start):
     """Amplitudes of the reference pulse and of the other pulse in one waveform."""
@@ -292,6 +343,7 @@ def main(argv=None):
     one.add_argument("file")
     one.add_argument("--start", type=float, required=True)
     one.add_argument("--charge", type=float, required=True)
+    one.add_argument("--pz", required=True, help="wrdata file of v(a) and v(b), the two ends of Rpz")
     one.set_defaults(run=run_pulse)
     one = commands.add_parser("inject")
     one.add_argument("file")

@@ -26,9 +26,11 @@ icharge 0 in pulse(0 {charge*1e-15/10n} 1u 1n 1n 9n 1)
 xchannel in out vcal bias_en settle inject vdd vddd 0 channel
 cload out 0 200f
 
+* The run ends 2.2 us after the charge, so that the post can read the tail at 2 us.
 .control
-save v(out)
-tran 1n 3u 0 2n
+save v(out) v(xchannel.xshaper.a) v(xchannel.xshaper.b)
+tran 1n 3.2u 0 2n
 wrdata pulse.txt v(out)
+wrdata pz.txt v(xchannel.xshaper.a) v(xchannel.xshaper.b)
 .endc
 .end

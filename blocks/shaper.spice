@@ -5,10 +5,12 @@
 * input network
 XRs csa_out a vss rppd w=0.5u l=94.3u
 XC1 a b cap_cmim w=54.1u l=54.1u
-* 25 fingers of the Rf unit device, so Rpz C1 tracks Rf Cf
+* Rpz is 19 units of the Rf device on vgf, not the 25 of C1/Cf. The charge amplifier's feedback
+* pole sits at Rf (Cf + Cin/A), with about 50 pF of effective input capacitance (the detector, M1 and
+* M1's Miller-multiplied Cgd) against a loop gain near 1200, so it is 20 to 28% slower than Rf Cf.
 * While powered down vgf is low and Rpz fully on, which would tie csa_out through Rs to b at vdd and pull
 * the held input of the charge amplifier through Rf. The transmission gate opens that path.
-XMpz a vgf pz_switch vdd sg13_lv_pmos w=25u l=10u ng=25 as=3.9p ad=3.9p ps=10.4u pd=10.4u
+XMpz a vgf pz_switch vdd sg13_lv_pmos w=19u l=10u ng=19 as=3p ad=3p ps=8u pd=8u
 XMpz_n pz_switch enable_vdd b vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMpz_p pz_switch enable_vdd_b b vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
@@ -21,7 +23,11 @@ XC2 sh_fb b cap_cmim w=21.5u l=21.5u
 XRb vdd b vss rppd w=0.5u l=2040u
 
 * amplifier
-XMin fold b vdd vdd sg13_lv_pmos w=228u l=0.5u ng=24 as=34.2p ad=34.2p ps=242u pd=242u $ 0.36 uA/um as M1, gm/ID 20, 0.5 um table
+* The input device sets the DC level of b, which must sit within a few millivolts of a (csa_out) so that
+* Rpz carries no offset current. csa_out itself moves against in by M1's gate current through Rf (-5 mV
+* at tt, +10 mV at ff_hot). At 0.2 um the device's threshold falls faster towards ff_hot than M1's, which
+* follows that drop and keeps a - b within about 5 mV at the three corners.
+XMin fold b vdd vdd sg13_lv_pmos w=184u l=0.2u ng=24 as=27.6p ad=27.6p ps=198u pd=198u $ 0.44 uA/um
 XMsink fold sink_gate vss vss sg13_lv_nmos w=27u l=1u ng=10 as=4.8p ad=4.05p ps=36u pd=33u $ 100 uA, gm/ID 11.6, 1 um table
 XMcas sh_out vcas fold vss sg13_lv_nmos w=50u l=0.5u ng=10 as=7.5p ad=7.5p ps=56u pd=56u $ 20 uA, gm/ID 26, 0.5 um table
 XMload sh_out pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=10.8p ad=9.6p ps=75u pd=72u $ 20 uA, gm/ID 17, 1 um table

@@ -147,9 +147,10 @@ def test_enc_command_reads_its_log(tmp_path, capsys):
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
-    assert measure.main(["pulse", str(tmp_path / "absent.txt"), "--start", "1e-6", "--charge", "4"]) == 1
+    pz = ["--pz", str(tmp_path / "pz.txt")]
+    assert measure.main(["pulse", str(tmp_path / "absent.txt"), *pz, "--start", "1e-6", "--charge", "4"]) == 1
     (tmp_path / "garbled.txt").write_text("0 0.4\n1e-9 0.4\n2e-9 oops\n3e-9 0.4\n")
-    assert measure.main(["pulse", str(tmp_path / "garbled.txt"), "--start", "1e-6", "--charge", "4"]) == 1
+    assert measure.main(["pulse", str(tmp_path / "garbled.txt"), *pz, "--start", "1e-6", "--charge", "4"]) == 1
     (tmp_path / "short.log").write_text("noise_0pf = 5e-4\namp_0pf = 0.032\n")
     assert measure.main(["enc", str(tmp_path / "short.log"), "--capacitances", "0", "10", "--charge", "4"]) == 1
     (tmp_path / "twice.log").write_text("noise_0pf = 5e-4\nnoise_0pf = 6e-4\namp_0pf = 0.032\n")
@@ -192,3 +193,61 @@ def test_snr(tmp_path, capsys):
     (tmp_path / "run.log").write_text("amp_central = 0.03\nnoise_central = 0.001\n")
     assert measure.main(["snr", str(tmp_path / "run.log")]) == 0
     assert capsys.readouterr().out.strip() == "snr = 30"
+
+
+def write_pair(path, times, first, second):
+    path.write_text("".join(f" {t:.9e}  {a:.9e}  {t:.9e}  {b:.9e} \n" for t, a, b in zip(times, first, second)))
+
+
+def crrc_with_step(share, start=1e-6, amplitude=0.032, stop=3.2e-6):
+    """A CR-RC pulse plus a step of `share` of its amplitude from the charge on, which stands for a pole-zero error."""
+    times, volts = crrc(amplitude, start, stop=stop)
+    return times, [v + (share * amplitude if t > start else 0.0) for t, v in zip(times, volts)]
+
+
+def test_tail_of_a_crrc_and_of_a_step_of_either_sign():
+    own = 8 * math.exp(-7) * 100  # CR-RC at 8 time constants, 0.73%
+    for share in (0.0, 0.01, -0.01):
+        times, volts = crrc_with_step(share)
+        amplitude, _ = measure.pulse(times, volts, 1e-6)
+        assert measure.tail_pct(times, volts, 1e-6, amplitude) == pytest.approx(own + share * 100 * 0.032 / amplitude, abs=0.01)
+    times, volts = crrc_with_step(0.0)
+    assert measure.tail_pct(times, volts, 1e-6, 0.032, delay=1e-6) == pytest.approx(4 * math.exp(-3) * 100, abs=0.01)
+
+
+def test_tail_needs_the_waveform_two_microseconds_on():
+    times, volts = crrc_with_step(0.0, stop=2.9e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_pct(times, volts, 1e-6, 0.032)
+
+
+def test_pz_voltage_is_read_before_the_charge_and_keeps_its_sign():
+    times, pulse_volts = crrc(0.02, 1e-6, baseline=0.812, stop=3.2e-6)
+    level = [0.807] * len(times)
+    assert measure.pz_voltage_mv(times, pulse_volts, level, 1e-6) == pytest.approx(5.0, abs=1e-6)
+    assert measure.pz_voltage_mv(times, level, pulse_volts, 1e-6) == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_pulse_command_prints_tail_and_pz_voltage(tmp_path, capsys):
+    times, volts = crrc_with_step(-0.02)
+    write_waveform(tmp_path / "pulse.txt", times, volts)
+    write_pair(tmp_path / "pz.txt", times, [0.8] * len(times), [0.8035] * len(times))
+    assert measure.main(["pulse", str(tmp_path / "pulse.txt"), "--pz", str(tmp_path / "pz.txt"), "--start", "1e-6", "--charge", "4"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    amplitude = 0.032 * 0.98
+    signed = (8 * math.exp(-7) * 0.032 - 0.02 * 0.032) / amplitude * 100
+    assert float(lines["tail_signed_pct"]) == pytest.approx(signed, abs=0.01)
+    assert float(lines["tail_pct"]) == pytest.approx(abs(signed), abs=0.01)
+    assert float(lines["pz_voltage_mv"]) == pytest.approx(-3.5, abs=1e-6)
+
+
+def test_pulse_command_fails_without_a_readable_pz_file(tmp_path):
+    times, volts = crrc_with_step(0.0)
+    write_waveform(tmp_path / "pulse.txt", times, volts)
+    command = ["pulse", str(tmp_path / "pulse.txt"), "--pz", str(tmp_path / "pz.txt"), "--start", "1e-6", "--charge", "4"]
+    assert measure.main(command) == 1
+    write_waveform(tmp_path / "pz.txt", times, volts)
+    assert measure.main(command) == 1
+    write_pair(tmp_path / "pz.txt", times, volts, volts)
+    (tmp_path / "pz.txt").write_text((tmp_path / "pz.txt").read_text().replace("e-07", "e-0x", 1))
+    assert measure.main(command) == 1

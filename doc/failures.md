@@ -64,6 +64,21 @@ the entry.
 - **Power-down current 0.65 uA at ff_hot.** With sh_out at vdd the follower's sink leaked; a drain switch left
   0.16 uA of gate tunnelling through the follower. Fixed with an NMOS footer under the sink (0.24 uA).
 
+- **A 4 fC pulse stood at 2.1, 2.8 and 2.8% of its peak 2 us after the charge** (tt, ss_cold, ff_hot, against
+  about 0.2% for an ideal CR-RC). Node a sat 27 mV above b at ff_hot, but that was not the main cause: an ideal
+  source that removed the offset moved Rpz C1 by only 3.5%. The charge amplifier's feedback pole lies at
+  Rf (Cf + Cin/A), and an ac run gave about 50 pF for Cin (the detector, M1 and M1's Cgd multiplied by the gain
+  of about 50 from in to the fold node) against a loop gain A near 1200, so the pole was 20 to 28% slower than
+  Rf Cf, to which Rpz C1 had been matched. Fixed by 19 Rpz units in place of 25, and by XMin at 184/0.2 um,
+  which brings a within 5 mV of b at every corner. The tail is then 0.30, 1.02 and 0.34% and the voltage across
+  Rpz -4.7, +3.9 and +4.7 mV (`signoff sim signoff/aarix.toml pulse --corner X --samples 0`). What is left at
+  ss_cold is the pulse's own decay at 283 ns peaking, which stands at 1.4% at 2 us with the pole-zero error
+  removed in a probe deck.
+- **b could not follow csa_out with XMin at M1's length.** csa_out sits off in by M1's gate current through
+  Rf (-5.2 mV at tt, -3.8 mV at ss_cold, +9.9 mV at ff_hot), and M1 runs 4% under its tt density at ff_hot
+  while XMin runs 5% over. At 0.35 um the voltage across Rpz spread from -4.4 to +15.2 mV. A shorter XMin,
+  whose threshold falls faster towards ff_hot, follows that spread: 0.2 um gave the smallest one.
+
 ## Channel
 
 - **Chain gain 5.55 mV/fC at tt against 6.8 to 9.2.** The charge amplifier gave about 4 mV/fC instead of the 5 of
