@@ -190,6 +190,17 @@ def enc_electrons(noise_rms_volts, amplitude_volts, charge_fc):
     return noise_rms_volts / gain / Q_ELECTRON
 
 
+def gain_change_pct(capacitances_pf, amplitudes):
+    """Fall of the amplitude from the smallest to the largest detector capacitance, share of the former."""
+    if len(capacitances_pf) != len(amplitudes) or len(set(capacitances_pf)) < 2:
+        raise MeasureError("the gain change needs two or more capacitances, each with its amplitude")
+    pairs = sorted(zip(capacitances_pf, amplitudes))
+    (_, first), (_, last) = pairs[0], pairs[-1]
+    if first <= 0 or last <= 0:
+        raise MeasureError("the gain change needs positive amplitudes")
+    return (first - last) / first * 100
+
+
 def enc_slope(capacitances_pf, encs):
     """Least-squares slope of ENC against detector capacitance, e/pF."""
     n = len(capacitances_pf)
@@ -292,11 +303,12 @@ def run_startup(arguments):
     print(f"startup_us = {worst * 1e6:.6g}")
 
 
-def run_snr(arguments):
-    values = read_values(arguments.log, ["amp_central", "noise_central"])
+def run_strip(arguments):
+    values = read_values(arguments.log, ["amp_central", "amp_neighbour", "noise_central"])
     if values["amp_central"] <= 0 or values["noise_central"] <= 0:
         raise MeasureError("the signal-to-noise ratio needs a positive pulse and a positive noise")
     print(f"snr = {values['amp_central'] / values['noise_central']:.6g}")
+    print(f"neighbour_pct = {values['amp_neighbour'] / values['amp_central'] * 100:.6g}")
 
 
 def run_inl(arguments):
@@ -317,6 +329,8 @@ def run_enc(arguments):
     for c, enc in zip(arguments.capacitances, encs):
         print(f"enc_{c:g}pf_e = {enc:.6g}")
     print(f"enc_slope_e_per_pf = {enc_slope(arguments.capacitances, encs):.6g}")
+    amplitudes = [values[f"amp_{c:g}pf"] for c in arguments.capacitances]
+    print(f"gain_change_pct = {gain_change_pct(arguments.capacitances, amplitudes):.6g}")
 
 
 def run_stability(arguments):
@@ -364,9 +378,9 @@ def main(argv=None):
     one.add_argument("--ramp-start", type=float, required=True)
     one.add_argument("--tolerance", type=float, default=0.02)
     one.set_defaults(run=run_startup)
-    one = commands.add_parser("snr")
+    one = commands.add_parser("strip")
     one.add_argument("log")
-    one.set_defaults(run=run_snr)
+    one.set_defaults(run=run_strip)
     one = commands.add_parser("inl")
     one.add_argument("folder")
     one.add_argument("--start", type=float, required=True)

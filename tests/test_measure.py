@@ -144,6 +144,11 @@ def test_enc_command_reads_its_log(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(lines["enc_10pf_e"]) == pytest.approx(780.19, rel=1e-4)
     assert float(lines["enc_slope_e_per_pf"]) == pytest.approx(39.01, rel=1e-3)
+    assert float(lines["gain_change_pct"]) == pytest.approx(0, abs=1e-9)
+    log.write_text("noise_0pf = 5e-4\namp_0pf = 0.040\nnoise_10pf = 1e-3\namp_10pf = 0.036\nnoise_20pf = 1.5e-3\namp_20pf = 0.030\n")
+    assert measure.main(["enc", str(log), "--capacitances", "0", "10", "20", "--charge", "4"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["gain_change_pct"]) == pytest.approx(25.0)
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
@@ -189,10 +194,29 @@ def test_a_reference_that_never_starts_fails(tmp_path):
                          "--ramp", str(tmp_path / "dead.txt"), "--ramp-start", "1e-6"]) == 1
 
 
-def test_snr(tmp_path, capsys):
+def test_strip_signal_to_noise_and_neighbour(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("amp_central = 0.03\namp_neighbour = 0.0024\nnoise_central = 0.001\n")
+    assert measure.main(["strip", str(tmp_path / "run.log")]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["snr"]) == pytest.approx(30)
+    assert float(lines["neighbour_pct"]) == pytest.approx(8.0)
+
+
+def test_strip_needs_its_neighbour(tmp_path):
     (tmp_path / "run.log").write_text("amp_central = 0.03\nnoise_central = 0.001\n")
-    assert measure.main(["snr", str(tmp_path / "run.log")]) == 0
-    assert capsys.readouterr().out.strip() == "snr = 30"
+    assert measure.main(["strip", str(tmp_path / "run.log")]) == 1
+    (tmp_path / "run.log").write_text("amp_central = 0.03\namp_neighbour = 2.4e-3x\nnoise_central = 0.001\n")
+    assert measure.main(["strip", str(tmp_path / "run.log")]) == 1
+
+
+def test_gain_change_in_either_order():
+    assert measure.gain_change_pct([0, 10, 20], [0.040, 0.036, 0.034]) == pytest.approx(15.0)
+    assert measure.gain_change_pct([20, 10, 0], [0.034, 0.036, 0.040]) == pytest.approx(15.0)
+    assert measure.gain_change_pct([0, 20], [0.034, 0.040]) == pytest.approx(-600 / 34)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_change_pct([10, 10], [0.04, 0.03])
+    with pytest.raises(measure.MeasureError):
+        measure.gain_change_pct([0, 20], [0.0, 0.03])
 
 
 def write_pair(path, times, first, second):
