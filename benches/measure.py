@@ -213,6 +213,24 @@ def enc_slope(capacitances_pf, encs):
     return sum((c - mean_c) * (e - mean_e) for c, e in zip(capacitances_pf, encs)) / spread
 
 
+# supply rejection
+
+def supply_rejection(frequencies, ripple, gain_v_per_c, low, high):
+    """(electrons at the input for each mV of supply ripple, frequency) at the worst frequency from low to high.
+    ripple is the output's magnitude for 1 V of ripple; gain_v_per_c is the charge gain."""
+    if len(frequencies) != len(ripple):
+        raise MeasureError("the ripple needs one magnitude for each frequency")
+    if gain_v_per_c <= 0:
+        raise MeasureError("the supply rejection needs a positive charge gain")
+    if min(frequencies) > low or max(frequencies) < high:
+        raise MeasureError(f"the ripple sweep does not cover {low:g} to {high:g} Hz")
+    band = [(f, r) for f, r in zip(frequencies, ripple) if low <= f <= high]
+    if len(band) < 3:
+        raise MeasureError(f"the ripple sweep has fewer than three frequencies from {low:g} to {high:g} Hz")
+    frequency, worst = max(band, key=lambda pair: pair[1])
+    return worst * 1e-3 / gain_v_per_c / Q_ELECTRON, frequency
+
+
 # stability
 
 def loop_gain(tv, ti):
@@ -333,6 +351,17 @@ def run_enc(arguments):
     print(f"gain_change_pct = {gain_change_pct(arguments.capacitances, amplitudes):.6g}")
 
 
+def run_psrr(arguments):
+    times, volts = read_waveform(arguments.pulse)
+    amplitude, _ = pulse(times, volts, arguments.start)
+    frequencies, ripple = read_waveform(arguments.ripple)
+    electrons, frequency = supply_rejection(frequencies, ripple, amplitude / (arguments.charge * 1e-15),
+                                            arguments.low, arguments.high)
+    print(f"psrr_gain_mv_per_fc = {gain_mv_per_fc(amplitude, arguments.charge):.6g}")
+    print(f"psrr_e_per_mv = {electrons:.6g}")
+    print(f"psrr_worst_hz = {frequency:.6g}")
+
+
 def run_stability(arguments):
     """Files come in pairs, NAME_tv_CASE and NAME_ti_CASE; the worst margin of each loop NAME is its figure."""
     if len(arguments.files) % 2:
@@ -391,6 +420,14 @@ def main(argv=None):
     one.add_argument("--capacitances", type=float, nargs="+", required=True)
     one.add_argument("--charge", type=float, required=True)
     one.set_defaults(run=run_enc)
+    one = commands.add_parser("psrr")
+    one.add_argument("ripple", help="wrdata file of the output's magnitude for 1 V of supply ripple")
+    one.add_argument("--pulse", required=True, help="wrdata file of the output with a charge pulse, same run")
+    one.add_argument("--start", type=float, required=True)
+    one.add_argument("--charge", type=float, required=True)
+    one.add_argument("--low", type=float, default=1e4)
+    one.add_argument("--high", type=float, default=1e7)
+    one.set_defaults(run=run_psrr)
     one = commands.add_parser("stability")
     one.add_argument("files", nargs="+")
     one.set_defaults(run=run_stability)

@@ -275,3 +275,68 @@ def test_pulse_command_fails_without_a_readable_pz_file(tmp_path):
     write_pair(tmp_path / "pz.txt", times, volts, volts)
     (tmp_path / "pz.txt").write_text((tmp_path / "pz.txt").read_text().replace("e-07", "e-0x", 1))
     assert measure.main(command) == 1
+
+
+def sweep(peaks, start=1e3, stop=1e8, points_per_decade=40):
+    """Frequencies and a ripple magnitude of 0.1 V/V with a bump of height h at f0 for each (f0, h) in peaks."""
+    count = int(round(math.log10(stop / start) * points_per_decade)) + 1
+    frequencies = [start * 10 ** (k / points_per_decade) for k in range(count)]
+    ripple = []
+    for f in frequencies:
+        level = 0.1
+        for centre, height in peaks:
+            level += height * math.exp(-(math.log10(f / centre) / 0.1) ** 2)
+        ripple.append(level)
+    return frequencies, ripple
+
+
+def test_supply_rejection_known_answer():
+    # 1 V per V at 8 mV/fC: 1 mV of ripple looks like 0.125 fC, 780 electrons
+    frequencies = [1e4, 1e5, 1e6, 1e7]
+    electrons, _ = measure.supply_rejection(frequencies, [1.0] * 4, 8e-3 / 1e-15, 1e4, 1e7)
+    assert electrons == pytest.approx(780.19, rel=1e-4)
+
+
+def test_supply_rejection_picks_the_worst_in_either_order():
+    gain = 8e-3 / 1e-15
+    for peaks, worst_hz in ((((1e5, 2.0), (3e6, 1.0)), 1e5), (((1e5, 1.0), (3e6, 2.0)), 3e6)):
+        frequencies, ripple = sweep(peaks)
+        electrons, frequency = measure.supply_rejection(frequencies, ripple, gain, 1e4, 1e7)
+        assert frequency == pytest.approx(worst_hz, rel=0.03)
+        assert electrons == pytest.approx(2.1 * 780.19, rel=1e-3)
+
+
+def test_supply_rejection_ignores_frequencies_outside_its_band():
+    frequencies, ripple = sweep(((5e3, 9.0), (3e5, 1.0), (5e7, 9.0)))
+    electrons, frequency = measure.supply_rejection(frequencies, ripple, 8e-3 / 1e-15, 1e4, 1e7)
+    assert frequency == pytest.approx(3e5, rel=0.03)
+    assert electrons == pytest.approx(1.1 * 780.19, rel=1e-3)
+
+
+def test_psrr_command(tmp_path, capsys):
+    times, volts = crrc(0.032, 1e-6, stop=3e-6)
+    write_waveform(tmp_path / "pulse.txt", times, volts)
+    frequencies, ripple = sweep(((1e6, 4.9),))
+    write_waveform(tmp_path / "ripple.txt", frequencies, ripple)
+    command = ["psrr", str(tmp_path / "ripple.txt"), "--pulse", str(tmp_path / "pulse.txt"), "--start", "1e-6", "--charge", "4"]
+    assert measure.main(command) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["psrr_e_per_mv"]) == pytest.approx(5.0 * 780.19, rel=2e-3)
+    assert float(lines["psrr_worst_hz"]) == pytest.approx(1e6, rel=1e-6)
+    assert float(lines["psrr_gain_mv_per_fc"]) == pytest.approx(8.0, rel=1e-3)
+
+
+def test_psrr_command_fails_on_missing_or_garbled_input(tmp_path):
+    times, volts = crrc(0.032, 1e-6, stop=3e-6)
+    write_waveform(tmp_path / "pulse.txt", times, volts)
+    command = ["psrr", str(tmp_path / "ripple.txt"), "--pulse", str(tmp_path / "pulse.txt"), "--start", "1e-6", "--charge", "4"]
+    assert measure.main(command) == 1
+    frequencies, ripple = sweep(((7e5, 4.9),))
+    write_pair(tmp_path / "ripple.txt", frequencies, ripple, ripple)
+    assert measure.main(command) == 1
+    write_waveform(tmp_path / "ripple.txt", frequencies, ripple)
+    (tmp_path / "pulse.txt").write_text("0 0.4\n1e-9 nan?\n")
+    assert measure.main(command) == 1
+    write_waveform(tmp_path / "ripple.txt", frequencies[:50], ripple[:50])
+    write_waveform(tmp_path / "pulse.txt", times, volts)
+    assert measure.main(command) == 1

@@ -111,6 +111,16 @@ the entry.
   phase, where the bias filters are still charging; the settled analog power is printed by the wake testbench
   as settled_analog_mw.
 
+- **Supply rejection of 5677 e per mV of vdd ripple at tt** (708 kHz, with the detector returned to vdd;
+  5581 e at ss_cold and 5538 e at ff_hot, `signoff sim signoff/aarix.toml psrr --corner X`). Open. The input
+  follows vdd, but M1's gate-drain overlap (0.69 pF at tt) goes to the fold node, which is held to ground, so
+  the ripple charge on it returns through Cf and csa_out moves 4.2 V for each volt of ripple. A PMOS cascode on
+  M1's drain with its gate referred to vdd cut the figure to 875, 898 and 903 e per mV in a probe deck, and
+  what is left is the output's baseline, which follows vdd through b. No change inside the shaper helped
+  with the present core: XMin on a quiet supply gave 8507 e per mV, the whole shaper on it 8407, XRb on it
+  5567 and the follower's drain on it 5697. The cascode raised M1's gate current into in, so csa_out sat
+  16 to 24 mV below in with its gate at vdd - 0.9 V.
+
 ## Sequencer and testbenches
 
 - **The sequencer counted 13 cycles instead of 120 in the wake testbench.** The analog-to-digital bridge into
