@@ -5,9 +5,9 @@
 * input network
 XRs csa_out a vss rppd w=0.5u l=94.3u
 XC1 a b cap_cmim w=54.1u l=54.1u
-* Rpz is 19 units of the Rf device on vgf, not the 25 of C1/Cf. The charge amplifier's feedback
-* pole sits at Rf (Cf + Cin/A), with about 50 pF of effective input capacitance (the detector, M1 and
-* M1's Miller-multiplied Cgd) against a loop gain near 1200, so it is 20 to 28% slower than Rf Cf.
+* Rpz is 19 units of the Rf device on vgf, not the 25 that C1/Cf would give. The charge amplifier's
+* feedback pole lies at Rf (Cf + Cin/A), and a Cin of about 50 pF (detector, M1 and its Miller-multiplied
+* Cgd) against a loop gain near 1200 makes it 20 to 28% slower than Rf Cf.
 * While powered down vgf is low and Rpz fully on, which would tie csa_out through Rs to b at vdd and pull
 * the held input of the charge amplifier through Rf. The transmission gate opens that path.
 XMpz a vgf pz_switch vdd sg13_lv_pmos w=19u l=10u ng=19 as=3p ad=3p ps=8u pd=8u
@@ -23,10 +23,10 @@ XC2 sh_fb b cap_cmim w=21.5u l=21.5u
 XRb vdd b vss rppd w=0.5u l=2040u
 
 * amplifier
-* The input device sets the DC level of b, which must sit within a few millivolts of a (csa_out) so that
-* Rpz carries no offset current. csa_out itself moves against in by M1's gate current through Rf (-5 mV
-* at tt, +10 mV at ff_hot). At 0.2 um the device's threshold falls faster towards ff_hot than M1's, which
-* follows that drop and keeps a - b within about 5 mV at the three corners.
+* The input device sets the DC level of b, which must stay within a few millivolts of a (csa_out), or Rpz
+* carries an offset current. csa_out moves against in with M1's gate current through Rf (-5 mV at tt,
+* +10 mV at ff_hot). At 0.2 um the threshold of XMin falls faster towards ff_hot than that of M1, which
+* follows this shift and holds a - b within 5 mV at the three corners.
 XMin fold b vdd vdd sg13_lv_pmos w=184u l=0.2u ng=24 as=27.6p ad=27.6p ps=198u pd=198u $ 0.44 uA/um
 XMsink fold sink_gate vss vss sg13_lv_nmos w=27u l=1u ng=10 as=4.8p ad=4.05p ps=36u pd=33u $ 100 uA, gm/ID 11.6, 1 um table
 XMcas sh_out vcas fold vss sg13_lv_nmos w=50u l=0.5u ng=10 as=7.5p ad=7.5p ps=56u pd=56u $ 20 uA, gm/ID 26, 0.5 um table
