@@ -88,7 +88,7 @@ def baseline(times, volts, start, span=200e-9):
 def value_at(times, volts, when):
     """The waveform linearly interpolated at `when`, which must lie inside it."""
     if not times[0] <= when <= times[-1]:
-        raise MeasureError(f"the waveform ends at {times[-1]:g} s, before {when:g} s")
+        raise MeasureError(f"the waveform runs from {times[0]:g} to {times[-1]:g} s, without {when:g} s")
     for k in range(1, len(times)):
         if times[k] >= when:
             t0, t1, v0, v1 = times[k - 1], times[k], volts[k - 1], volts[k]
