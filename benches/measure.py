@@ -66,14 +66,43 @@ def read_values(path, names):
 
 # pulse response
 
+def read_pair(path):
+    """Times and two waveforms from a wrdata file of two vectors (time, first, time, second)."""
+    rows = read_columns(path, 4)
+    if any(row[0] != row[2] for row in rows):
+        raise MeasureError(f"{path}: the two vectors have different times")
+    times = [row[0] for row in rows]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return times, [row[1] for row in rows], [row[3] for row in rows]
+
+
+def baseline(times, volts, start, span=200e-9):
+    """Mean of the waveform over span before start."""
+    before = [v for t, v in zip(times, volts) if start - span <= t < start]
+    if len(before) < 2:
+        raise MeasureError(f"the waveform has no baseline in the {span:g} s before {start:g} s")
+    return sum(before) / len(before)
+
+
+def value_at(times, volts, when):
+    """The waveform linearly interpolated at `when`, which must lie inside it."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"the waveform runs from {times[0]:g} to {times[-1]:g} s, without {when:g} s")
+    for k in range(1, len(times)):
+        if times[k] >= when:
+            t0, t1, v0, v1 = times[k - 1], times[k], volts[k - 1], volts[k]
+            return v1 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    return volts[-1]
+
+
 def pulse(times, volts, start, window=2e-6, baseline_span=200e-9):
     """(amplitude, peaking time) of a positive pulse whose charge arrives at `start`.
     The baseline is the mean over baseline_span before start; the peak is interpolated by a parabola."""
-    before = [v for t, v in zip(times, volts) if start - baseline_span <= t < start]
     after = [(t, v) for t, v in zip(times, volts) if start <= t <= start + window]
-    if len(before) < 2 or len(after) < 3:
+    if len(after) < 3:
         raise MeasureError(f"the waveform does not cover {start:g} s with its baseline and {window:g} s after it")
-    baseline = sum(before) / len(before)
+    baseline_level = baseline(times, volts, start, baseline_span)
     index = max(range(len(after)), key=lambda k: after[k][1])
     if index in (0, len(after) - 1):
         raise MeasureError(f"no pulse peaks inside the window after {start:g} s")
@@ -87,10 +116,24 @@ def pulse(times, volts, start, window=2e-6, baseline_span=200e-9):
         if a < 0 and t0 <= -b / (2 * a) <= t2:
             peak_time = -b / (2 * a)
             peak = v1 + a * (peak_time * peak_time - t1 * t1) + b * (peak_time - t1)
-    amplitude = peak - baseline
+    amplitude = peak - baseline_level
     if amplitude <= 0:
         raise MeasureError(f"no positive pulse after {start:g} s")
     return amplitude, peak_time - start
+
+
+def tail_pct(times, volts, start, amplitude, delay=2e-6, baseline_span=200e-9):
+    """What is left of a pulse `delay` after its charge, as a signed share of its amplitude."""
+    if amplitude <= 0:
+        raise MeasureError("the tail needs a positive pulse amplitude")
+    level = value_at(times, volts, start + delay) - baseline(times, volts, start, baseline_span)
+    return level / amplitude * 100
+
+
+def pz_voltage_mv(times, a_volts, b_volts, start, baseline_span=200e-9):
+    """Mean voltage across Rpz, v(a) - v(b), before the charge arrives."""
+    difference = [a - b for a, b in zip(a_volts, b_volts)]
+    return baseline(times, difference, start, baseline_span) * 1e3
 
 
 def gain_mv_per_fc(amplitude, charge_fc):
@@ -147,6 +190,17 @@ def enc_electrons(noise_rms_volts, amplitude_volts, charge_fc):
     return noise_rms_volts / gain / Q_ELECTRON
 
 
+def gain_change_pct(capacitances_pf, amplitudes):
+    """Fall of the amplitude from the smallest to the largest detector capacitance, share of the former."""
+    if len(capacitances_pf) != len(amplitudes) or len(set(capacitances_pf)) < 2:
+        raise MeasureError("the gain change needs two or more capacitances, each with its amplitude")
+    pairs = sorted(zip(capacitances_pf, amplitudes))
+    (_, first), (_, last) = pairs[0], pairs[-1]
+    if first <= 0 or last <= 0:
+        raise MeasureError("the gain change needs positive amplitudes")
+    return (first - last) / first * 100
+
+
 def enc_slope(capacitances_pf, encs):
     """Least-squares slope of ENC against detector capacitance, e/pF."""
     n = len(capacitances_pf)
@@ -157,6 +211,24 @@ def enc_slope(capacitances_pf, encs):
     if spread == 0:
         raise MeasureError("the ENC slope needs different capacitances")
     return sum((c - mean_c) * (e - mean_e) for c, e in zip(capacitances_pf, encs)) / spread
+
+
+# supply rejection
+
+def supply_rejection(frequencies, ripple, gain_v_per_c, low, high):
+    """(electrons at the input for each mV of supply ripple, frequency) at the worst frequency from low to high.
+    ripple is the output's magnitude for 1 V of ripple; gain_v_per_c is the charge gain."""
+    if len(frequencies) != len(ripple):
+        raise MeasureError("the ripple needs one magnitude for each frequency")
+    if gain_v_per_c <= 0:
+        raise MeasureError("the supply rejection needs a positive charge gain")
+    if min(frequencies) > low or max(frequencies) < high:
+        raise MeasureError(f"the ripple sweep does not cover {low:g} to {high:g} Hz")
+    band = [(f, r) for f, r in zip(frequencies, ripple) if low <= f <= high]
+    if len(band) < 3:
+        raise MeasureError(f"the ripple sweep has fewer than three frequencies from {low:g} to {high:g} Hz")
+    frequency, worst = max(band, key=lambda pair: pair[1])
+    return worst * 1e-3 / gain_v_per_c / Q_ELECTRON, frequency
 
 
 # stability
@@ -210,6 +282,14 @@ def run_pulse(arguments):
     print(f"gain_mv_per_fc = {gain_mv_per_fc(amplitude, arguments.charge):.6g}")
     print(f"peaking_ns = {peaking * 1e9:.6g}")
 
+    # The row bounds the size of the residual, so tail_pct is unsigned and its sign is printed apart.
+    tail = tail_pct(times, volts, arguments.start, amplitude)
+    print(f"tail_pct = {abs(tail):.6g}")
+    print(f"tail_signed_pct = {tail:.6g}")
+
+    pz_times, a_volts, b_volts = read_pair(arguments.pz)
+    print(f"pz_voltage_mv = {pz_voltage_mv(pz_times, a_volts, b_volts, arguments.start):.6g}")
+
 
 def pulse_pair(path, reference_start, other_start):
     """Amplitudes of the reference pulse and of the other pulse in one waveform."""
@@ -241,11 +321,12 @@ def run_startup(arguments):
     print(f"{arguments.name}_us = {worst * 1e6:.6g}")
 
 
-def run_snr(arguments):
-    values = read_values(arguments.log, ["amp_central", "noise_central"])
+def run_strip(arguments):
+    values = read_values(arguments.log, ["amp_central", "amp_neighbour", "noise_central"])
     if values["amp_central"] <= 0 or values["noise_central"] <= 0:
         raise MeasureError("the signal-to-noise ratio needs a positive pulse and a positive noise")
     print(f"snr = {values['amp_central'] / values['noise_central']:.6g}")
+    print(f"neighbour_pct = {values['amp_neighbour'] / values['amp_central'] * 100:.6g}")
 
 
 def run_inl(arguments):
@@ -266,6 +347,19 @@ def run_enc(arguments):
     for c, enc in zip(arguments.capacitances, encs):
         print(f"enc_{c:g}pf_e = {enc:.6g}")
     print(f"enc_slope_e_per_pf = {enc_slope(arguments.capacitances, encs):.6g}")
+    amplitudes = [values[f"amp_{c:g}pf"] for c in arguments.capacitances]
+    print(f"gain_change_pct = {gain_change_pct(arguments.capacitances, amplitudes):.6g}")
+
+
+def run_psrr(arguments):
+    times, volts = read_waveform(arguments.pulse)
+    amplitude, _ = pulse(times, volts, arguments.start)
+    frequencies, ripple = read_waveform(arguments.ripple)
+    electrons, frequency = supply_rejection(frequencies, ripple, amplitude / (arguments.charge * 1e-15),
+                                            arguments.low, arguments.high)
+    print(f"psrr_gain_mv_per_fc = {gain_mv_per_fc(amplitude, arguments.charge):.6g}")
+    print(f"psrr_e_per_mv = {electrons:.6g}")
+    print(f"psrr_worst_hz = {frequency:.6g}")
 
 
 def run_stability(arguments):
@@ -292,6 +386,7 @@ def main(argv=None):
     one.add_argument("file")
     one.add_argument("--start", type=float, required=True)
     one.add_argument("--charge", type=float, required=True)
+    one.add_argument("--pz", required=True, help="wrdata file of v(a) and v(b), the two ends of Rpz")
     one.set_defaults(run=run_pulse)
     one = commands.add_parser("inject")
     one.add_argument("file")
@@ -313,9 +408,9 @@ def main(argv=None):
     one.add_argument("--tolerance", type=float, default=0.02)
     one.add_argument("--name", default="startup")
     one.set_defaults(run=run_startup)
-    one = commands.add_parser("snr")
+    one = commands.add_parser("strip")
     one.add_argument("log")
-    one.set_defaults(run=run_snr)
+    one.set_defaults(run=run_strip)
     one = commands.add_parser("inl")
     one.add_argument("folder")
     one.add_argument("--start", type=float, required=True)
@@ -326,6 +421,14 @@ def main(argv=None):
     one.add_argument("--capacitances", type=float, nargs="+", required=True)
     one.add_argument("--charge", type=float, required=True)
     one.set_defaults(run=run_enc)
+    one = commands.add_parser("psrr")
+    one.add_argument("ripple", help="wrdata file of the output's magnitude for 1 V of supply ripple")
+    one.add_argument("--pulse", required=True, help="wrdata file of the output with a charge pulse, same run")
+    one.add_argument("--start", type=float, required=True)
+    one.add_argument("--charge", type=float, required=True)
+    one.add_argument("--low", type=float, default=1e4)
+    one.add_argument("--high", type=float, default=1e7)
+    one.set_defaults(run=run_psrr)
     one = commands.add_parser("stability")
     one.add_argument("files", nargs="+")
     one.set_defaults(run=run_stability)

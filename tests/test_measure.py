@@ -144,12 +144,18 @@ def test_enc_command_reads_its_log(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(lines["enc_10pf_e"]) == pytest.approx(780.19, rel=1e-4)
     assert float(lines["enc_slope_e_per_pf"]) == pytest.approx(39.01, rel=1e-3)
+    assert float(lines["gain_change_pct"]) == pytest.approx(0, abs=1e-9)
+    log.write_text("noise_0pf = 5e-4\namp_0pf = 0.040\nnoise_10pf = 1e-3\namp_10pf = 0.036\nnoise_20pf = 1.5e-3\namp_20pf = 0.030\n")
+    assert measure.main(["enc", str(log), "--capacitances", "0", "10", "20", "--charge", "4"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["gain_change_pct"]) == pytest.approx(25.0)
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
-    assert measure.main(["pulse", str(tmp_path / "absent.txt"), "--start", "1e-6", "--charge", "4"]) == 1
+    pz = ["--pz", str(tmp_path / "pz.txt")]
+    assert measure.main(["pulse", str(tmp_path / "absent.txt"), *pz, "--start", "1e-6", "--charge", "4"]) == 1
     (tmp_path / "garbled.txt").write_text("0 0.4\n1e-9 0.4\n2e-9 oops\n3e-9 0.4\n")
-    assert measure.main(["pulse", str(tmp_path / "garbled.txt"), "--start", "1e-6", "--charge", "4"]) == 1
+    assert measure.main(["pulse", str(tmp_path / "garbled.txt"), *pz, "--start", "1e-6", "--charge", "4"]) == 1
     (tmp_path / "short.log").write_text("noise_0pf = 5e-4\namp_0pf = 0.032\n")
     assert measure.main(["enc", str(tmp_path / "short.log"), "--capacitances", "0", "10", "--charge", "4"]) == 1
     (tmp_path / "twice.log").write_text("noise_0pf = 5e-4\nnoise_0pf = 6e-4\namp_0pf = 0.032\n")
@@ -197,7 +203,149 @@ def test_a_reference_that_never_starts_fails(tmp_path):
                          "--ramp", str(tmp_path / "dead.txt"), "--ramp-start", "1e-6"]) == 1
 
 
-def test_snr(tmp_path, capsys):
+def test_strip_signal_to_noise_and_neighbour(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("amp_central = 0.03\namp_neighbour = 0.0024\nnoise_central = 0.001\n")
+    assert measure.main(["strip", str(tmp_path / "run.log")]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["snr"]) == pytest.approx(30)
+    assert float(lines["neighbour_pct"]) == pytest.approx(8.0)
+
+
+def test_strip_needs_its_neighbour(tmp_path):
     (tmp_path / "run.log").write_text("amp_central = 0.03\nnoise_central = 0.001\n")
-    assert measure.main(["snr", str(tmp_path / "run.log")]) == 0
-    assert capsys.readouterr().out.strip() == "snr = 30"
+    assert measure.main(["strip", str(tmp_path / "run.log")]) == 1
+    (tmp_path / "run.log").write_text("amp_central = 0.03\namp_neighbour = 2.4e-3x\nnoise_central = 0.001\n")
+    assert measure.main(["strip", str(tmp_path / "run.log")]) == 1
+
+
+def test_gain_change_in_either_order():
+    assert measure.gain_change_pct([0, 10, 20], [0.040, 0.036, 0.034]) == pytest.approx(15.0)
+    assert measure.gain_change_pct([20, 10, 0], [0.034, 0.036, 0.040]) == pytest.approx(15.0)
+    assert measure.gain_change_pct([0, 20], [0.034, 0.040]) == pytest.approx(-600 / 34)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_change_pct([10, 10], [0.04, 0.03])
+    with pytest.raises(measure.MeasureError):
+        measure.gain_change_pct([0, 20], [0.0, 0.03])
+
+
+def write_pair(path, times, first, second):
+    path.write_text("".join(f" {t:.9e}  {a:.9e}  {t:.9e}  {b:.9e} \n" for t, a, b in zip(times, first, second)))
+
+
+def crrc_with_step(share, start=1e-6, amplitude=0.032, stop=3.2e-6):
+    """A CR-RC pulse plus a step of `share` of its amplitude from the charge on, which stands for a pole-zero error."""
+    times, volts = crrc(amplitude, start, stop=stop)
+    return times, [v + (share * amplitude if t > start else 0.0) for t, v in zip(times, volts)]
+
+
+def test_tail_of_a_crrc_and_of_a_step_of_either_sign():
+    own = 8 * math.exp(-7) * 100  # CR-RC at 8 time constants, 0.73%
+    for share in (0.0, 0.01, -0.01):
+        times, volts = crrc_with_step(share)
+        amplitude, _ = measure.pulse(times, volts, 1e-6)
+        assert measure.tail_pct(times, volts, 1e-6, amplitude) == pytest.approx(own + share * 100 * 0.032 / amplitude, abs=0.01)
+    times, volts = crrc_with_step(0.0)
+    assert measure.tail_pct(times, volts, 1e-6, 0.032, delay=1e-6) == pytest.approx(4 * math.exp(-3) * 100, abs=0.01)
+
+
+def test_tail_needs_the_waveform_two_microseconds_on():
+    times, volts = crrc_with_step(0.0, stop=2.9e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_pct(times, volts, 1e-6, 0.032)
+
+
+def test_pz_voltage_is_read_before_the_charge_and_keeps_its_sign():
+    times, pulse_volts = crrc(0.02, 1e-6, baseline=0.812, stop=3.2e-6)
+    level = [0.807] * len(times)
+    assert measure.pz_voltage_mv(times, pulse_volts, level, 1e-6) == pytest.approx(5.0, abs=1e-6)
+    assert measure.pz_voltage_mv(times, level, pulse_volts, 1e-6) == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_pulse_command_prints_tail_and_pz_voltage(tmp_path, capsys):
+    times, volts = crrc_with_step(-0.02)
+    write_waveform(tmp_path / "pulse.txt", times, volts)
+    write_pair(tmp_path / "pz.txt", times, [0.8] * len(times), [0.8035] * len(times))
+    assert measure.main(["pulse", str(tmp_path / "pulse.txt"), "--pz", str(tmp_path / "pz.txt"), "--start", "1e-6", "--charge", "4"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    amplitude = 0.032 * 0.98
+    signed = (8 * math.exp(-7) * 0.032 - 0.02 * 0.032) / amplitude * 100
+    assert float(lines["tail_signed_pct"]) == pytest.approx(signed, abs=0.01)
+    assert float(lines["tail_pct"]) == pytest.approx(abs(signed), abs=0.01)
+    assert float(lines["pz_voltage_mv"]) == pytest.approx(-3.5, abs=1e-6)
+
+
+def test_pulse_command_fails_without_a_readable_pz_file(tmp_path):
+    times, volts = crrc_with_step(0.0)
+    write_waveform(tmp_path / "pulse.txt", times, volts)
+    command = ["pulse", str(tmp_path / "pulse.txt"), "--pz", str(tmp_path / "pz.txt"), "--start", "1e-6", "--charge", "4"]
+    assert measure.main(command) == 1
+    write_waveform(tmp_path / "pz.txt", times, volts)
+    assert measure.main(command) == 1
+    write_pair(tmp_path / "pz.txt", times, volts, volts)
+    (tmp_path / "pz.txt").write_text((tmp_path / "pz.txt").read_text().replace("e-07", "e-0x", 1))
+    assert measure.main(command) == 1
+
+
+def sweep(peaks, start=1e3, stop=1e8, points_per_decade=40):
+    """Frequencies and a ripple magnitude of 0.1 V/V with a bump of height h at f0 for each (f0, h) in peaks."""
+    count = int(round(math.log10(stop / start) * points_per_decade)) + 1
+    frequencies = [start * 10 ** (k / points_per_decade) for k in range(count)]
+    ripple = []
+    for f in frequencies:
+        level = 0.1
+        for centre, height in peaks:
+            level += height * math.exp(-(math.log10(f / centre) / 0.1) ** 2)
+        ripple.append(level)
+    return frequencies, ripple
+
+
+def test_supply_rejection_known_answer():
+    # 1 V per V at 8 mV/fC: 1 mV of ripple looks like 0.125 fC, 780 electrons
+    frequencies = [1e4, 1e5, 1e6, 1e7]
+    electrons, _ = measure.supply_rejection(frequencies, [1.0] * 4, 8e-3 / 1e-15, 1e4, 1e7)
+    assert electrons == pytest.approx(780.19, rel=1e-4)
+
+
+def test_supply_rejection_picks_the_worst_in_either_order():
+    gain = 8e-3 / 1e-15
+    for peaks, worst_hz in ((((1e5, 2.0), (3e6, 1.0)), 1e5), (((1e5, 1.0), (3e6, 2.0)), 3e6)):
+        frequencies, ripple = sweep(peaks)
+        electrons, frequency = measure.supply_rejection(frequencies, ripple, gain, 1e4, 1e7)
+        assert frequency == pytest.approx(worst_hz, rel=0.03)
+        assert electrons == pytest.approx(2.1 * 780.19, rel=1e-3)
+
+
+def test_supply_rejection_ignores_frequencies_outside_its_band():
+    frequencies, ripple = sweep(((5e3, 9.0), (3e5, 1.0), (5e7, 9.0)))
+    electrons, frequency = measure.supply_rejection(frequencies, ripple, 8e-3 / 1e-15, 1e4, 1e7)
+    assert frequency == pytest.approx(3e5, rel=0.03)
+    assert electrons == pytest.approx(1.1 * 780.19, rel=1e-3)
+
+
+def test_psrr_command(tmp_path, capsys):
+    times, volts = crrc(0.032, 1e-6, stop=3e-6)
+    write_waveform(tmp_path / "pulse.txt", times, volts)
+    frequencies, ripple = sweep(((1e6, 4.9),))
+    write_waveform(tmp_path / "ripple.txt", frequencies, ripple)
+    command = ["psrr", str(tmp_path / "ripple.txt"), "--pulse", str(tmp_path / "pulse.txt"), "--start", "1e-6", "--charge", "4"]
+    assert measure.main(command) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["psrr_e_per_mv"]) == pytest.approx(5.0 * 780.19, rel=2e-3)
+    assert float(lines["psrr_worst_hz"]) == pytest.approx(1e6, rel=1e-6)
+    assert float(lines["psrr_gain_mv_per_fc"]) == pytest.approx(8.0, rel=1e-3)
+
+
+def test_psrr_command_fails_on_missing_or_garbled_input(tmp_path):
+    times, volts = crrc(0.032, 1e-6, stop=3e-6)
+    write_waveform(tmp_path / "pulse.txt", times, volts)
+    command = ["psrr", str(tmp_path / "ripple.txt"), "--pulse", str(tmp_path / "pulse.txt"), "--start", "1e-6", "--charge", "4"]
+    assert measure.main(command) == 1
+    frequencies, ripple = sweep(((7e5, 4.9),))
+    write_pair(tmp_path / "ripple.txt", frequencies, ripple, ripple)
+    assert measure.main(command) == 1
+    write_waveform(tmp_path / "ripple.txt", frequencies, ripple)
+    (tmp_path / "pulse.txt").write_text("0 0.4\n1e-9 nan?\n")
+    assert measure.main(command) == 1
+    write_waveform(tmp_path / "ripple.txt", frequencies[:50], ripple[:50])
+    write_waveform(tmp_path / "pulse.txt", times, volts)
+    assert measure.main(command) == 1
