@@ -27,7 +27,7 @@ XRb vdd b vss rppd w=0.5u l=2040u
 * carries an offset current. csa_out moves against in with M1's gate current through Rf (-5 mV at tt,
 * +10 mV at ff_hot). At 0.2 um the threshold of XMin falls faster towards ff_hot than that of M1, which
 * follows this shift and holds a - b within 5 mV at the three corners.
-XMin fold b vdd vdd sg13_lv_pmos w=184u l=0.2u ng=24 as=27.6p ad=27.6p ps=198u pd=198u $ 0.44 uA/um
+XMin fold b vdd vdd sg13_lv_pmos w=158.4u l=0.2u ng=24 as=23.8p ad=23.8p ps=172u pd=172u $ 0.51 uA/um
 XMsink fold sink_gate vss vss sg13_lv_nmos w=27u l=1u ng=10 as=4.8p ad=4.05p ps=36u pd=33u $ 100 uA, gm/ID 11.6, 1 um table
 XMcas sh_out vcas fold vss sg13_lv_nmos w=50u l=0.5u ng=10 as=7.5p ad=7.5p ps=56u pd=56u $ 20 uA, gm/ID 26, 0.5 um table
 XMload sh_out pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=10.8p ad=9.6p ps=75u pd=72u $ 20 uA, gm/ID 17, 1 um table
