@@ -49,6 +49,11 @@ the entry.
   of the filter resistors passed into the shaper's band, and each inverted MOS capacitor added its own channel
   noise. Fixed by 5 MOhm of rhigh with 2 to 20 pF of cap_cmim (corners of 1.6 to 16 kHz) on every bias gate of
   the core, which gave 429 e with the shaper unchanged.
+- **No pulse after wake-up at ss_cold with twice the sink-gate filter capacitance.** The 40 pF on nbias_f did not
+  charge through the settle bypass within the 3 us settle phase, so M2 came up starved, csa_out saturated and the
+  wake testbench read 0.74 mV/fC with a 54% wake-up error (`signoff run signoff/aarix.toml` at ss_cold). Fixed by
+  going back to one 20 pF capacitor and 5 MOhm, which gave 7.92 mV/fC and 0.14%
+  (`signoff sim signoff/aarix.toml wake --corner ss_cold`).
 - **Pull-downs on the filtered nodes leaked into the filters.** At ff_hot an off NMOS leaked nanoamperes into
   5 MOhm and moved the sink gate by about 20 mV (15% less current). Fixed by tying each filtered node to its
   diode node while powered down, so the switch sees no voltage in operation.
@@ -65,11 +70,12 @@ the entry.
   363 e at tt, 316 e at ss_cold and 438 e at ff_hot (`signoff sim signoff/aarix.toml enc --corner X`).
 - **ENC margin of 2% at ff_hot** (439.5 e at 10 pF). The gate current of M2 dropped 10 mV across its 5 MOhm filter,
   which cost 2 to 13% of M1's current at the fast corners. Half the filter resistance with twice the capacitance
-  gained only 3 e, and 15% more current in M1 (M2 and its replica widened together, so vrep still follows in within
-  1 mV) gave 427.6 e. About 140 e of the rest (in quadrature) was the source follower's own white noise, which runs
-  up to its bandwidth of several hundred MHz into 200 fF. Fixed by 3.7 pF of cap_cmim at out, which gave 333 e at tt, 404 e at
-  ff_hot and at most 404 e at the six crossings (`signoff sim signoff/aarix.toml enc --corner X`,
-  `tools/crossings.sh enc`).
+  gained only 3 e and was dropped again (see the wake-up failure at ss_cold), and 15% more current in M1 (M2 and its
+  replica widened together, so vrep still follows in within 1 mV) gave 427.6 e. The drawn sink could not grow, so
+  the extra current now comes from a reference diode in the core bias that is 11% narrower than the legs. About 140
+  e of the rest (in quadrature) was the source follower's own white noise, which runs up to its bandwidth of several
+  hundred MHz into 200 fF. Fixed by 3.7 pF of cap_cmim at out, which gave 333 e at tt, 404 e at ff_hot and at most
+  404 e at the six crossings (`signoff sim signoff/aarix.toml enc --corner X`, `tools/crossings.sh enc`).
 
 ## Shaper
 
@@ -99,7 +105,10 @@ the entry.
 - **b could not follow csa_out with XMin at M1's length.** csa_out sits off in by M1's gate current through
   Rf (-5.2 mV at tt, -3.8 mV at ss_cold, +9.9 mV at ff_hot), and M1 runs 4% under its tt density at ff_hot
   while XMin runs 5% over. At 0.35 um the voltage across Rpz spread from -4.4 to +15.2 mV. A shorter XMin,
-  whose threshold falls faster towards ff_hot, follows that spread: 0.2 um gave the smallest one.
+  whose threshold falls faster towards ff_hot, follows that spread: 0.2 um gave the smallest one. On the drawn
+  core csa_out sits 6 mV lower at tt, which put -9.9 mV across Rpz and -11.9 mV in one mismatch sample. XMin
+  at 158 um (0.51 uA/um) gave -3.9, +4.8 and -0.6 mV at tt, ss_cold and ff_hot and -5.8 to +6.9 mV over the
+  30 samples (`signoff sim signoff/aarix.toml pulse --corner tt,ss_cold,ff_hot`).
 
 ## Channel
 
