@@ -11,8 +11,8 @@ XC1 a b cap_cmim w=54.1u l=54.1u
 * While powered down vgf is low and Rpz fully on, which would tie csa_out through Rs to b at vdd and pull
 * the held input of the charge amplifier through Rf. The transmission gate opens that path.
 XMpz a vgf pz_switch vdd sg13_lv_pmos w=19u l=10u ng=19 as=3p ad=3p ps=8u pd=8u
-XMpz_n pz_switch enable_vdd b vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMpz_p pz_switch enable_vdd_b b vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMpz_n pz_switch en_hv b vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMpz_p pz_switch en_hv_b b vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * feedback
 XR2 sh_fb b vss rppd w=0.5u l=600u
@@ -40,7 +40,7 @@ XMfsink out sink_bias sink_foot vss sg13_lv_nmos w=40u l=2u ng=8 as=6.6p ad=6p p
 * footer stacks a second off device under the sink, which alone leaks about
 * 0.45 uA at ff_hot. A switch in the follower drain does not help, because the
 * full supply then sits across the follower gate and tunnels as much.
-XMfoot sink_foot enable_vdd vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.5p ps=14.6u pd=11u
+XMfoot sink_foot en_hv vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.5p ps=14.6u pd=11u
 
 * output filter
 * The follower's own noise is white up to its bandwidth into the load, which adds more than the shaper
@@ -53,7 +53,7 @@ XCo out vss cap_cmim w=50u l=50u
 XRfs ib_shaper sink_gate vss rhigh w=0.5u l=1700u
 XCfs sink_gate vss cap_cmim w=58u l=58u
 XMfs sink_gate settle ib_shaper vss sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XMfd sink_gate enable_vdd_b ib_shaper vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMfd sink_gate en_hv_b ib_shaper vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMref ib_shaper ib_shaper vss vss sg13_lv_nmos w=2.5u l=1u as=0.75p ad=0.75p ps=5.6u pd=5.6u $ 4 uA/um, 0.36 V at tt and 0.33 V at ff_hot
 XMpleg pbias ib_shaper vss vss sg13_lv_nmos w=0.95u l=2u as=0.29p ad=0.29p ps=2.5u pd=2.5u
 XMpdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
@@ -66,17 +66,14 @@ XMcdiode vcas vcas fold_replica vss sg13_lv_nmos w=5u l=0.5u as=1.5p ad=1.5p ps=
 XRfold fold_replica vss vss rppd w=0.5u l=181u
 
 * power-down ties
-XMtie b enable_vdd vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMnoff ib_shaper enable_vdd_b vss vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMpoff pbias enable_vdd vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMtie b en_hv vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMnoff ib_shaper en_hv_b vss vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMpoff pbias en_hv vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * level shifter to vdd
-XMinvp bias_en_b bias_en vddd vddd sg13_lv_pmos w=1u l=0.3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMinvn bias_en_b bias_en vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMls1 enable_vdd_b bias_en vss vss sg13_lv_nmos w=2u l=0.3u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMls2 enable_vdd bias_en_b vss vss sg13_lv_nmos w=2u l=0.3u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMls3 enable_vdd_b enable_vdd vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMls4 enable_vdd enable_vdd_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMinvp en_b bias_en vddd vddd sg13_lv_pmos w=1u l=0.3u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMinvn en_b bias_en vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xshift_en bias_en en_b en_hv en_hv_b vdd vss level_shift
 
 * wire loads
 cw_a a vss 10f

@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 out=build/crossings
 mkdir -p "$out"
 benches=("$@")
-[ ${#benches[@]} -gt 0 ] || benches=(bias hold pulse inject enc stability inl)
+[ ${#benches[@]} -gt 0 ] || benches=(bias hold pulse inject enc stability inl psrr)
 
 corner() {
   cat <<CORNER
