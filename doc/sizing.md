@@ -40,7 +40,7 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | XMB | 2 | 1 | 1 | 2.16 | 17.5 | 1.08 | nmos_tt, 1 um |
 | XMP4 | 4 | 2 | 4 | 2.16 | 11.5 | 0.54 | pmos_tt, 2 um |
 | XMO1 | 3.75 | 2 | 4 | 3.64 | 9.1 | 0.971 | pmos_tt, 2 um |
-| XMO2 | 12 | 2 | 8 | 6.28 | 11.5 | 0.523 | pmos_tt, 2 um |
+| XMO2 | 12 | 2 | 8 | 6.27 | 11.5 | 0.523 | pmos_tt, 2 um |
 | XMO3 | 3.75 | 2 | 4 | 3.65 | 9.0 | 0.974 | pmos_tt, 2 um |
 | XMO4 | 12 | 2 | 8 | 6.3 | 11.5 | 0.525 | pmos_tt, 2 um |
 | XMV1.XM1 | 1 | 2 | 1 | 0.0397 | - | 0.0397 | pmos_tt, 2 um |
@@ -95,7 +95,7 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | XMV8 | 0.5 | 4 | 1 | 0.0184 | 27.5 | 0.0368 | nmos_tt, 2 um |
 | XMV9 | 0.3 | 1 | 1 | < 0.001 | - | - | nmos_tt, 1 um |
 | XMU | 16 | 10 | 16 | 0.0184 | 31.6 | 0.00115 | pmos_tt, 10 um |
-| XMW | 2 | 0.13 | 1 | 0.0184 | - | 0.00919 | pmos_tt, 0.13 um |
+| XMW | 2 | 0.13 | 1 | 0.0184 | - | 0.0092 | pmos_tt, 0.13 um |
 | XMC1 | 0.5 | 0.13 | 1 | < 0.001 | - | - | pmos_tt, 0.13 um |
 | XMC2 | 0.5 | 0.13 | 1 | < 0.001 | - | - | pmos_tt, 0.13 um |
 | XMC3 | 0.5 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
@@ -136,18 +136,18 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | Xshift_en.XMn1 | 1 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | Xshift_en.XMn2 | 1 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | Xshift_en.XMp1 | 0.3 | 0.3 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
-| Xshift_en.XMp2 | 0.3 | 0.3 | 1 | 0.00431 | - | 0.0144 | pmos_tt, 0.5 um |
+| Xshift_en.XMp2 | 0.3 | 0.3 | 1 | 0.00383 | - | 0.0128 | pmos_tt, 0.5 um |
 | Xshift_settle.XMn1 | 1 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | Xshift_settle.XMn2 | 1 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | Xshift_settle.XMp1 | 0.3 | 0.3 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
 | Xshift_settle.XMp2 | 0.3 | 0.3 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
-| XMref | 2.25 | 2.8 | 1 | 9.92 | 7.1 | 4.41 | nmos_tt, 2 um |
-| XM6 | 2.25 | 2.8 | 1 | 10.2 | 7.0 | 4.55 | nmos_tt, 2 um |
-| XM7 | 14 | 2 | 2 | 10.2 | 9.7 | 0.731 | pmos_tt, 2 um |
-| XM8 | 2.25 | 2.8 | 1 | 10.1 | 7.1 | 4.5 | nmos_tt, 2 um |
-| XM9 | 40 | 10 | 4 | 10.1 | 7.5 | 0.253 | pmos_tt, 10 um |
-| XM10 | 14 | 2 | 2 | 10.2 | 9.7 | 0.73 | pmos_tt, 2 um |
-| XM11 | 2.4 | 10 | 1 | 10.2 | 4.0 | 4.26 | nmos_tt, 10 um |
+| XMref | 2 | 2.8 | 1 | 9.91 | 6.7 | 4.96 | nmos_tt, 2 um |
+| XM6 | 2.25 | 2.8 | 1 | 11.5 | 6.7 | 5.13 | nmos_tt, 2 um |
+| XM7 | 14 | 2 | 2 | 11.5 | 9.2 | 0.824 | pmos_tt, 2 um |
+| XM8 | 2.25 | 2.8 | 1 | 11.4 | 6.7 | 5.08 | nmos_tt, 2 um |
+| XM9 | 40 | 10 | 4 | 11.4 | 7.1 | 0.286 | pmos_tt, 10 um |
+| XM10 | 14 | 2 | 2 | 11.5 | 9.2 | 0.822 | pmos_tt, 2 um |
+| XM11 | 2.4 | 10 | 1 | 11.5 | 3.8 | 4.79 | nmos_tt, 10 um |
 | XMf1n | 5 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | XMf1p | 5 | 0.13 | 1 | < 0.001 | - | - | pmos_tt, 0.13 um |
 | XMf2n | 2 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
@@ -169,15 +169,15 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 
 | device | W (um) | L (um) | fingers | current (uA) | gm/ID (1/V) | current density (uA/um) | table |
 |---|--:|--:|--:|--:|--:|--:|---|
-| XM1 | 2000 | 0.35 | 160 | 775 | 21.7 | 0.387 | pmos_tt, 0.5 um |
-| XM2 | 156.8 | 2.8 | 14 | 813 | 6.7 | 5.19 | nmos_tt, 2 um |
-| XMfoot | 112 | 0.13 | 10 | 813 | - | 7.26 | nmos_tt, 0.13 um |
-| XM3 | 32 | 0.5 | 4 | 38.4 | 20.4 | 1.2 | nmos_tt, 0.5 um |
-| XM4 | 56 | 2 | 8 | 38.4 | 9.3 | 0.686 | pmos_tt, 2 um |
-| XM5 | 160 | 0.5 | 16 | 38.4 | 21.8 | 0.24 | pmos_tt, 0.5 um |
-| XM1r | 125 | 0.35 | 10 | 45 | 21.5 | 0.36 | pmos_tt, 0.5 um |
-| XM2r | 8.5 | 2.8 | 1 | 45 | 6.7 | 5.3 | nmos_tt, 2 um |
-| XMfootr | 6 | 0.13 | 1 | 45 | - | 7.5 | nmos_tt, 0.13 um |
+| XM1 | 2000 | 0.35 | 160 | 746 | 21.9 | 0.373 | pmos_tt, 0.5 um |
+| XM2 | 140 | 2.8 | 14 | 789 | 6.4 | 5.64 | nmos_tt, 2 um |
+| XMfoot | 100 | 0.13 | 10 | 789 | - | 7.89 | nmos_tt, 0.13 um |
+| XM3 | 32 | 0.5 | 4 | 43.4 | 19.7 | 1.36 | nmos_tt, 0.5 um |
+| XM4 | 56 | 2 | 8 | 43.4 | 8.9 | 0.775 | pmos_tt, 2 um |
+| XM5 | 160 | 0.5 | 16 | 43.4 | 21.1 | 0.271 | pmos_tt, 0.5 um |
+| XM1r | 125 | 0.35 | 10 | 43.6 | 21.6 | 0.349 | pmos_tt, 0.5 um |
+| XM2r | 7.6 | 2.8 | 1 | 43.6 | 6.4 | 5.74 | nmos_tt, 2 um |
+| XMfootr | 5.4 | 0.13 | 1 | 43.6 | - | 8.08 | nmos_tt, 0.13 um |
 | XMrf | 1 | 10 | 1 | < 0.001 | - | - | pmos_tt, 10 um |
 | XMs1 | 0.3 | 1 | 1 | < 0.001 | - | - | nmos_tt, 1 um |
 | XMs2 | 0.15 | 1 | 1 | < 0.001 | - | - | pmos_tt, 1 um |
@@ -196,15 +196,15 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 
 | device | W (um) | L (um) | fingers | current (uA) | gm/ID (1/V) | current density (uA/um) | table |
 |---|--:|--:|--:|--:|--:|--:|---|
-| XMpz | 25 | 10 | 25 | 0.00258 | - | 0.000103 | pmos_tt, 10 um |
+| XMpz | 19 | 10 | 19 | 0.0036 | - | 0.000189 | pmos_tt, 10 um |
 | XMpz_n | 2 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
-| XMpz_p | 2 | 0.13 | 1 | 0.00259 | - | 0.00129 | pmos_tt, 0.13 um |
-| XMin | 228 | 0.5 | 24 | 80.8 | 20.6 | 0.355 | pmos_tt, 0.5 um |
+| XMpz_p | 2 | 0.13 | 1 | 0.00359 | - | 0.0018 | pmos_tt, 0.13 um |
+| XMin | 158.4 | 0.2 | 24 | 80.9 | 22.7 | 0.51 | pmos_tt, 0.13 um |
 | XMsink | 27 | 1 | 10 | 101 | 11.4 | 3.75 | nmos_tt, 1 um |
-| XMcas | 50 | 0.5 | 10 | 20.4 | 25.8 | 0.407 | nmos_tt, 0.5 um |
+| XMcas | 50 | 0.5 | 10 | 20.3 | 25.8 | 0.407 | nmos_tt, 0.5 um |
 | XMload | 64 | 1 | 8 | 20 | 17.3 | 0.312 | pmos_tt, 1 um |
 | XMsf | 100 | 0.5 | 10 | 21.2 | 29.1 | 0.212 | nmos_tt, 0.5 um |
-| XMfsink | 40 | 2 | 8 | 21.2 | 18.0 | 0.529 | nmos_tt, 2 um |
+| XMfsink | 40 | 2 | 8 | 21.2 | 18.0 | 0.53 | nmos_tt, 2 um |
 | XMfoot | 10 | 0.5 | 2 | 21.2 | - | 2.12 | nmos_tt, 0.5 um |
 | XMfs | 5 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | XMfd | 0.5 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
@@ -220,7 +220,7 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | XMpoff | 1 | 0.5 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
 | XMinvp | 1 | 0.3 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
 | XMinvn | 0.5 | 0.3 | 1 | < 0.001 | - | - | nmos_tt, 0.5 um |
-| XMls1 | 2 | 0.3 | 1 | < 0.001 | - | - | nmos_tt, 0.5 um |
-| XMls2 | 2 | 0.3 | 1 | < 0.001 | - | - | nmos_tt, 0.5 um |
-| XMls3 | 0.5 | 0.5 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
-| XMls4 | 0.5 | 0.5 | 1 | 0.00288 | - | 0.00576 | pmos_tt, 0.5 um |
+| Xshift_en.XMn1 | 1 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
+| Xshift_en.XMn2 | 1 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
+| Xshift_en.XMp1 | 0.3 | 0.3 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
+| Xshift_en.XMp2 | 0.3 | 0.3 | 1 | 0.00252 | - | 0.00841 | pmos_tt, 0.5 um |
