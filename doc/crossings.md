@@ -8,7 +8,7 @@ never touched. Every figure below comes from one run of
 
     tools/crossings.sh
 
-on commit XXXCOMMIT (the drawn core extracted, every other block from its schematic, no mismatch), whose tables are
+on commit 07b915a (the drawn core extracted, every other block from its schematic, no mismatch), whose tables are
 build/crossings/run/spec/table.md and values.csv. The testbenches were bias, hold, pulse, inject, enc, stability,
 inl and psrr. The wake, wake_strip, power and strip testbenches were not run at the crossings, because they take
 minutes a corner and their blocks are covered by the shorter ones. The crossing that broke the first cut's wake-up
