@@ -31,6 +31,10 @@ xaarix in out vcal clk rst_n enable test ready vdd vddd 0 aarix
 cload out 0 200f
 cready ready 0 10f
 
+* A first guess of the held input for the operating point, which forces nothing. From the default start the
+* operating point at ss_cold fails with gmin and source stepping both giving up.
+.nodeset v(in)={vdd-0.48}
+
 .control
 save i(vdd) i(vddd) v(vdd) v(vddd)
 tran 2n 4.5u 0 2n

@@ -166,6 +166,11 @@ the entry.
   are breakpoints.
 - **The power testbench's operating point failed at ss_cold,** with gmin and source stepping both giving up at
   the default tolerances. Fixed with abstol=1e-10 and vntol=1e-5, under which source stepping converges.
+- **The power testbench's operating point failed at ss_cold again** once its initial condition on the input was
+  removed, so that the input starts at its held level. Gmin and source stepping both gave up, and the transient
+  operating point stopped with "timestep too small" (`.ci/run` on a clean clone of 4797594). Fixed by a nodeset
+  of the input near its held level (vdd - 0.48 V), which forces nothing and converges at the three corners and
+  six crossings (an operating-point copy of the deck, not kept in the tree).
 - **chgtol=1e-13 made the power testbench fast but wrong.** It read 2.54 uA of powered-down digital current in
   place of 0.49 uA, so that setting is not used.
 - **The wake testbench ran out of its 10 minutes at tt.** With XSPICE devices in the circuit ngspice lowers trtol
