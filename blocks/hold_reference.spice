@@ -22,9 +22,9 @@ XR2 ctat_source vss vss rppd w=0.5u l=6000u
 XMP4 ctat_p ctat_p vdd vdd sg13_lv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * mix and output
-XMO1 mix beta_drain vdd vdd sg13_lv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMO2 mix ctat_p vdd vdd sg13_lv_pmos w=6u l=4u ng=3 as=0.9p ad=0.9p ps=7.2u pd=7.2u
-XMH1 mix mix vss vss sg13_lv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMH2 ib_hold mix vss vss sg13_lv_nmos w=12u l=4u ng=6 as=1.8p ad=1.8p ps=14.4u pd=14.4u
+XMO1 mix beta_drain vdd vdd sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMO2 mix ctat_p vdd vdd sg13_lv_pmos w=3u l=4u ng=3 as=0.45p ad=0.45p ps=4u pd=4u
+XMH1 mix mix vss vss sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMH2 ib_hold mix vss vss sg13_lv_nmos w=10u l=4u ng=10 as=1.5p ad=1.5p ps=12u pd=12u
 
 .ends hold_reference
