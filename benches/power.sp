@@ -4,7 +4,9 @@ Aarix supply current: powered down with the clock running, then active, sequence
 .param vdd=1.2 vddd=1.2
 * abstol and vntol are a hundred and ten times the defaults, because at the defaults the operating point at
 * ss_cold fails, with gmin and source stepping both giving up.
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 klu
+* KLU, because with the default solver the operating point at ss_cold went to NaN in the kit cells and then failed
+* on changes as small as the hold reference's mirror ratio. This deck has no noise analysis, which KLU would break.
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -31,8 +33,7 @@ xaarix in out vcal clk rst_n enable test ready vdd vddd 0 aarix
 cload out 0 200f
 cready ready 0 10f
 
-* A first guess of the held input for the operating point, which forces nothing. From the default start the
-* operating point at ss_cold fails with gmin and source stepping both giving up.
+* A first guess of the held input for the operating point, which forces nothing
 .nodeset v(in)={vdd-0.48}
 
 .control

@@ -168,7 +168,7 @@ in ``doc/crossings.md``.
        4 fC pulse on the strip network read 18.6% low 10 us after enable at the first of these.
      - blocks wake_up on a strip
      - An always-on reference of its own in the bias block (beta-multiplier and Vgs-over-rppd currents mixed as
-       in the main bias), with a start-up that lets go once the reference runs. The hold sits 13 to 25 mV below
+       in the main bias), with a start-up that lets go once the reference runs. The hold sits 7 to 22 mV below
        the active input over the corners and crossings.
      - input_hold (10 mismatch samples), input_hold_slow_hot, input_hold_fast_cold, wake_strip_slow_hot and
        hold_startup rows (hold, wake_strip and bias testbenches)
@@ -199,7 +199,9 @@ in ``doc/crossings.md``.
        on vdd. No testbench had supply ripple.
      - risks use in a system
      - The detector returns to vdd, stated in the README. A psrr testbench prints electrons per mV of vdd
-       ripple at the worst frequency from 10 kHz to 10 MHz.
+       ripple at the worst frequency from 10 kHz to 10 MHz: about 4,000 e. The path that remains is M1's
+       gate-drain overlap to the ground-referred fold node. A cascode on M1's drain would cut it to about
+       900 e but changes the drawn core and M1's gate current, so it is not built.
      - psrr stretch row (psrr testbench at every corner)
      - yes
    * - R21
@@ -213,8 +215,12 @@ in ``doc/crossings.md``.
      - At ff_hot node a sat 27 mV above node b and a 4 fC pulse still stood at 2 to 3% of its peak 2 us after
        the charge.
      - costs rate and baseline
-     - Rpz and the shaper's input device reworked so that a and b agree at every corner.
-     - pz_voltage row and pz_tail stretch row (pulse testbench, 10 mismatch samples)
+     - The tail came mostly from the charge amplifier's feedback pole, which its finite loop gain against
+       about 50 pF makes 20 to 28% slower than Rf Cf. Rpz is now 19 units in place of 25, and the shaper's
+       input device (158/0.2 um) follows csa_out, so that a and b agree within 7 mV over the corners and
+       mismatch. Fast at 1.08 V and 85 C still gives -14.6 mV (pending).
+     - pz_voltage and pz_voltage_low_supply rows, pz_tail stretch row (pulse testbench, 10 mismatch samples
+       a corner)
      - yes
    * - R23
      - Rf saturates near 1 to 1.7 nA, so csa_out returns as a ramp after a large pulse.

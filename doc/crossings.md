@@ -8,7 +8,7 @@ never touched. Every figure below comes from one run of
 
     tools/crossings.sh
 
-on commit 07b915a (the drawn core extracted, every other block from its schematic, no mismatch), whose tables are
+on commit 606492f (the drawn core extracted, every other block from its schematic, no mismatch), whose tables are
 build/crossings/run/spec/table.md and values.csv. The testbenches were bias, hold, pulse, inject, enc, stability,
 inl and psrr. The wake, wake_strip, power and strip testbenches were not run at the crossings, because they take
 minutes a corner and their blocks are covered by the shorter ones. The crossing that broke the first cut's wake-up
@@ -35,13 +35,13 @@ on a strip is a row of the sign-off (wake_strip_slow_hot).
 | Charge amplifier phase margin, deg (55) | 83.7 | 82.3 | 76.1 | 92.7 | 92.9 | 73.4 |
 | Shaper phase margin, deg (55) | 84.9 | 86.5 | 86.0 | 86.6 | 85.7 | 86.0 |
 | Bias start-up, us (2) | 0.45 | 0.51 | 0.53 | 0.47 | 0.60 | 0.45 |
-| Hold reference start-up, us (2) | 0.88 | 0.27 | 0.30 | 1.10 | 0.55 | 0.36 |
+| Hold reference start-up, us (2) | 0.74 | 0.23 | 0.57 | 0.94 | 0.37 | 0.22 |
 | Voltage across Rpz, mV (own, 10) | 4.3 | -14.6 | 6.3 | 4.9 | 0.5 | -1.0 |
 | Tail 2 us after the charge, % (own stretch, 1) | 0.17 | 0.29 | 0.73 | 0.23 | 1.49 | 0.70 |
 | Supply rejection, e per mV (own stretch, 400) | 3906 | 4128 | 3836 | 3994 | 3804 | 4121 |
 
 The held input against its active level was read at every crossing temperature (the testbench runs each corner at
--20 and 85 C through the rows that carry `at`). It lies 13.8 to 26.8 mV below the active level, against the
+-20 and 85 C through the rows that carry `at`). It lies 6.8 to 21.8 mV below the active level, against the
 window of -30 to +5 mV.
 
 ## What misses

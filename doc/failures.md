@@ -26,7 +26,7 @@ the entry.
   on vdd, which gave 1.0 uA at ss, 1.08 V and 85 C and 2.9 uA at ff, 1.32 V and -20 C while M1's current is held by
   the bias block. The held input sat +9.4 mV above its active level at the first of those crossings and -34.7 mV
   below at the second. Fixed by an always-on reference of its own (blocks/hold_reference.spice), a small copy of the
-  bias block's mix of a beta-multiplier current and a Vgs-over-rppd current. The hold then sits 12.8 to 23.9 mV below
+  bias block's mix of a beta-multiplier current and a Vgs-over-rppd current. The hold then sits 6.8 to 21.8 mV below
   the active input over the three corners and six crossings (`tools/crossings.sh hold` and
   `signoff sim signoff/aarix.toml hold`).
 - **The first hold reference ran near zero current at ss_cold.** With 0.5 um wide reference devices the beta
@@ -167,10 +167,12 @@ the entry.
 - **The power testbench's operating point failed at ss_cold,** with gmin and source stepping both giving up at
   the default tolerances. Fixed with abstol=1e-10 and vntol=1e-5, under which source stepping converges.
 - **The power testbench's operating point failed at ss_cold again** once its initial condition on the input was
-  removed, so that the input starts at its held level. Gmin and source stepping both gave up, and the transient
-  operating point stopped with "timestep too small" (`.ci/run` on a clean clone of 4797594). Fixed by a nodeset
-  of the input near its held level (vdd - 0.48 V), which forces nothing and converges at the three corners and
-  six crossings (an operating-point copy of the deck, not kept in the tree).
+  removed, so that the input starts at its held level. Gmin and source stepping both gave up, the kit cells of the
+  bench's buffers went to NaN, and the transient operating point stopped with "timestep too small" (`.ci/run` on
+  clean clones of 4797594 and 606492f). A nodeset of the input near its held level (vdd - 0.48 V) mended the first
+  case only, and neither more iterations nor a smaller gmin held at every crossing. Fixed by the KLU solver with the
+  same nodeset, which converges at the three corners and six crossings (an operating-point copy of the deck, not
+  kept in the tree) and gives the same currents within 0.1% as rshunt=1e12 with the default solver.
 - **chgtol=1e-13 made the power testbench fast but wrong.** It read 2.54 uA of powered-down digital current in
   place of 0.49 uA, so that setting is not used.
 - **The wake testbench ran out of its 10 minutes at tt.** With XSPICE devices in the circuit ngspice lowers trtol
