@@ -2,11 +2,10 @@ Aarix supply current: powered down with the clock running, then active, sequence
 .include ../blocks/aarix.spice
 .include ../blocks/channel.spice
 .param vdd=1.2 vddd=1.2
-* abstol and vntol are a hundred and ten times the defaults, because at the defaults the operating point at
-* ss_cold fails, with gmin and source stepping both giving up.
+* abstol and vntol are a hundred and ten times the defaults and the solver is KLU, because otherwise the operating
+* point at ss_cold fails, with gmin and source stepping giving up and the kit cells going to NaN. The deck has no
+* noise analysis, which KLU would break.
 .options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 klu
-* KLU, because with the default solver the operating point at ss_cold went to NaN in the kit cells and then failed
-* on changes as small as the hold reference's mirror ratio. This deck has no noise analysis, which KLU would break.
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
