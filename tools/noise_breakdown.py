@@ -129,9 +129,13 @@ def variants(blocks, corner):
     return base, runs
 
 
+# the drawn core is simulated from its extraction, as in the sign-off; no variant changes it
+DRAWN = {"core": 'layout = "build/layout/core.gds"\nparasitics = "c"\nextracted = "build/layout/core_extracted.spice"\n'}
+
+
 def configuration(folder, name):
-    cells = "".join(f'[[cell]]\nname = "{cell}"\nschematic = [{", ".join(chr(34) + str(folder / f) + chr(34) for f in files)}]\n\n'
-                    for cell, files in CELLS.items())
+    cells = "".join(f'[[cell]]\nname = "{cell}"\nschematic = [{", ".join(chr(34) + str(folder / f) + chr(34) for f in files)}]\n'
+                    f'{DRAWN.get(cell, "")}\n' for cell, files in CELLS.items())
     return (f'include = "signoff/aarix.limits.toml"\nname = "noise_{name}"\n\n{cells}'
             '[[bench]]\nname = "enc"\ndeck = "benches/enc.sp"\n'
             'post = "python3 benches/measure.py enc $SIGNOFF_DIR/run.log --capacitances 0 10 20 --charge 4"\n')
