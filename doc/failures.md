@@ -37,6 +37,10 @@ the entry.
 - **The hold reference took 2.7 us to start at ss_cold** after its mirrors were lengthened to 4 um for matching, with
   two 0.15/100 um pull-ups in series. Fixed with one pull-up and a 1/1 um start-up device, which start it within
   1.2 us of the supply ramp (`signoff sim signoff/aarix.toml bias --corner ss_cold`, hold_startup_us).
+- **Power-down current of 4.56 uA at ff_hot** against the aim of 4.5 uA (`.ci/run` on a clean clone of b370dc6).
+  The hold reference drew about 3.1 uA there, 2.2 uA of it the hold current itself and 0.36 uA its mixing
+  branch. Fixed by halving the mixing branch, with a 10:1 output mirror that also sets the hold current 15% lower
+  and centres the held input in its window: 4.25 uA (`.ci/run` on a clean clone of 3ae27b6).
 - **A deck parameter named `ln`** collides with ngspice's function of that name and breaks every kit MOS model.
 
 ## Charge amplifier
