@@ -50,7 +50,8 @@ Every binding figure holds at the six crossings. Two of the project's own target
 
 - The voltage across Rpz reaches -14.6 mV at ff_low_hot, against 10 mV. Rpz then carries about 0.6 nA a unit,
   under the 1.0 to 1.7 nA at which the unit saturates, and the tail there is 0.29%. The case is kept as the row
-  pz_voltage_low_supply (ff_hot with vdd and vddd at 1.08 V) and stays on the pending list until it is mended.
+  pz_voltage_low_supply (ff_hot with vdd and vddd at 1.08 V) and stays on the pending list. Two attempts to mend
+  it are recorded in doc/attempts/pz_voltage_low_supply.md.
 - The tail 2 us after the charge is 1.49% at ss_low_hot (stretch, 1%). With the passives slow and the peaking time
   near 300 ns the pulse's own decay is that slow, as at ss_cold.
 
