@@ -266,8 +266,8 @@ that failed is on the pending list.
 `.ci/run` on a clean clone of commit 3ae27b6 took 573 s in all (9.6 min) on 8 cores, with an empty HOME, and
 ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/aarix.toml. Each time below is the wall time
 of one ngspice run in that sign-off (from the run folder's deck to its log), under the load of the other runs.
-The same script on clean clones of cd38125 (input_hold sampled at all three corners) and 4629482 took 577 s and
-541 s, with the same verdicts.
+The same script on clean clones of cd38125 (input_hold sampled at all three corners), 4629482 and f79fdfc took
+577 s, 541 s and 532 s, with the same verdicts.
 
 | Testbench | tt | ss_cold | ff_hot | Other runs |
 |---|---|---|---|---|
