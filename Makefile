@@ -52,6 +52,11 @@ $(SEQ)/sequencer_cosim.vvp: $(SEQ)/sequencer.v benches/sequencer_cosim.v
 	  $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v 2> $(SEQ)/iverilog.log \
 	  || (cat $(SEQ)/iverilog.log; exit 1)
 
+# sequencer checks in Icarus: self-checking testbench on the RTL and on the netlist, reset test of the netlist
+.PHONY: logic-check
+logic-check:
+	$(PYTHON) benches/logic.py --out build/logic --check
+
 # strip network of the strip testbench
 strip: build/strip/strip_network.spice
 
