@@ -84,6 +84,11 @@ demo: all
 	signoff sim $(CONFIG) enc --corner tt
 	signoff sim $(CONFIG) wake --corner tt
 
+# sequencer through the stock OpenROAD flow, with its route and timing figures
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
 test:
 	$(PYTHON) -m pytest -q tests
 
