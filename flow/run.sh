@@ -12,12 +12,12 @@ if [ -z "$work" ]; then
   echo "flow: give a work folder or set SIGNOFF_DIR" >&2
   exit 2
 fi
-mkdir -p "$work"
-work=$(cd "$work" && pwd)
-flow_home=$(cd "$FLOW_HOME" && pwd)
+work=$(realpath -m "$work")
+flow_home=$(realpath -e "$FLOW_HOME")
 case "$work/" in
   "$flow_home"/*) echo "flow: the work folder must lie outside $flow_home" >&2; exit 2 ;;
 esac
+mkdir -p "$work"
 
 # tools
 for tool in make time yosys openroad klayout python3; do
