@@ -10,11 +10,12 @@ CASES = ROOT / "tests" / "cases" / "flow"
 
 ROUTE_CLEAN = (CASES / "route_clean.log").read_text()
 ROUTE_DIRTY = (CASES / "route_dirty.log").read_text()
+DRC_CLEAN = (CASES / "drc_clean.rpt").read_text()
 DRC_DIRTY = (CASES / "drc_dirty.rpt").read_text()
 CORNERS = (CASES / "corners.rpt").read_text()
 
 
-def run(tmp_path, route=ROUTE_CLEAN, drc="", timing=CORNERS):
+def run(tmp_path, route=ROUTE_CLEAN, drc=DRC_CLEAN, timing=CORNERS):
     files = {}
     for name, text in (("route.log", route), ("drc.rpt", drc), ("corners.rpt", timing)):
         if text is not None:
@@ -124,7 +125,7 @@ def test_route_without_count(tmp_path):
     fails(run(tmp_path, route=route), "no violation count")
 
 
-@pytest.mark.parametrize("route, drc", [(ROUTE_CLEAN, DRC_DIRTY), (ROUTE_DIRTY, "")])
+@pytest.mark.parametrize("route, drc", [(ROUTE_CLEAN, DRC_DIRTY), (ROUTE_DIRTY, DRC_CLEAN)])
 def test_log_and_drc_report_disagree(tmp_path, route, drc):
     fails(run(tmp_path, route=route, drc=drc), "DRC report lists")
 
