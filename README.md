@@ -220,14 +220,16 @@ the models and the cells, and `benches/measure.py` turns what a deck writes into
 | hold | channel, operating points active and powered down | hold_offset_mv | input_hold, input_hold_slow_hot, input_hold_fast_cold |
 | strip | nine channels on the generated strip network | snr, neighbour_pct | snr_strip, snr_strip_corners, strip_neighbour |
 | psrr | channel with the detector on vdd, ac on vdd | psrr_e_per_mv, psrr_worst_hz | psrr |
+| logic (command, `benches/logic.py`) | sequencer RTL and its gate-level netlist in Icarus: a self-checking testbench against a cycle model (52 cases, seeded clock phases) and a reset test of the netlist | failures, netlist_failures, unknowns | logic_bench, logic_netlist, logic_reset |
+| flow (command, `flow/run.sh`) | sequencer through the kit's stock OpenROAD flow, slow and fast corners with a 5% derate (`doc/flow.md`) | route_violations, setup_slack_ns, hold_slack_ns | flow_drc, flow_setup, flow_hold |
 | core_step (`signoff/core.toml`) | drawn core with its bias and the shaper's input network | csa_step_mv_per_fc | csa_step |
 | rules (`signoff/core.toml`) | `tools/rules.py` on the drawn GDS | lu_b_violations, wide_metal_violations | latchup_ties, wide_metal_spacing |
 
-The model, logic and flow testbenches of the locked rows model_agreement, logic_bench, logic_reset, flow_drc,
-flow_setup and flow_hold are not built yet.
+The model testbench of the locked row model_agreement is not built yet.
 
-Two planted faults check that the sign-off catches a slip: a hold-reference mirror drawn ten times too wide
-(`tests/faults/hold_mirror_width.patch`, caught by input_hold), and in the layout the top plate of Cf left off the
+Three planted faults check that the sign-off catches a slip: a hold-reference mirror drawn ten times too wide
+(`tests/faults/hold_mirror_width.patch`, caught by input_hold), settle ending one clock late in the sequencer
+(`tests/faults/settle_count.patch`, caught by logic_bench), and in the layout the top plate of Cf left off the
 input strap (`tests/faults/open_feedback_plate.patch`, caught by LVS).
 
 ## Commands
@@ -252,12 +254,14 @@ is `make bench-pulse CORNER=ss_cold`. Other targets:
 | `make sizing` | regenerates doc/sizing.md from an operating point of the schematic |
 | `make crossings` | runs the shortest testbenches at the six crossings of the ranges (doc/crossings.md) |
 | `make noise` | the ENC breakdown at ff_hot, one part changed at a time |
+| `make logic-check` | the logic testbench in build/logic, non-zero on any failure or unknown |
+| `make flow` | the sequencer through the stock OpenROAD flow in build/flow |
 
 ## Required tools
 
 The checkout needs ngspice 45 with OSDI and the Icarus Verilog co-simulation (`ivlng`), Yosys with `read_slang`,
-Icarus Verilog, KLayout with its Python module, Magic and Netgen (through `signoff extract`), Python 3 with pytest
-and gdstk, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of
+Icarus Verilog, KLayout with its Python module, Magic and Netgen (through `signoff extract`), OpenROAD and its
+stock flow (ORFS, under `$FLOW_HOME`, by default /opt/orfs/flow), Python 3 with pytest, gdstk and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff run` means that a configuration is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
 
