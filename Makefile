@@ -95,3 +95,17 @@ check: test signoff
 
 clean:
 	rm -rf build spec
+
+# records too long for CI, from the model fitted at tt, written to doc/records/ (failures too)
+RECORDS := enc rate recovery
+RECORD_RUN := build/records/signoff/spec/model/tt
+
+.PHONY: records records-model $(addprefix records-,$(RECORDS))
+
+records: $(addprefix records-,$(RECORDS))
+
+records-model: all
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/records/signoff
+
+$(addprefix records-,$(RECORDS)): records-%: records-model
+	$(PYTHON) tools/records.py $* --run $(RECORD_RUN) --out doc/records/$*.md

@@ -310,9 +310,9 @@ class Setup:
     """The corner's header and cells as signoff gives them, and the paths that every deck includes."""
 
     def __init__(self, folder, header, netlist, kelvin):
-        self.folder = Path(folder)
-        self.header = Path(header)
-        self.netlist = Path(netlist)
+        self.folder = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
         self.kelvin = kelvin
         for path in (self.header, self.netlist):
             if not path.is_file():
