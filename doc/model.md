@@ -63,7 +63,8 @@ amplifier model runs on the strip network itself.
 
 ## Figures at tt
 
-From `signoff sim signoff/aarix.toml model --corner tt` on commit 862a0e2 (2 min 3 s on one core).
+From `signoff sim signoff/aarix.toml model --corner tt` on commit 862a0e2 (2 min 3 s on one core). The same
+testbench run by `make records` on 2f89fb5 printed the same figures.
 
 | Figure | Model | Transistors |
 |---|---|---|
@@ -117,3 +118,11 @@ that it saturates near 1.2 nA like the device. Rs, C1 and the same kind of sourc
 inverting amplifier with R2 and C2, followed by the follower's gain. A large pulse therefore lets csa_out return
 as a ramp, and a fast train shifts its level until the mean current through Rf matches the charge. No transistor
 run checks the rate and recovery records yet.
+
+The records of `make records` on commit 2f89fb5 (3 min 55 s on one core, the model testbench included) give:
+
+| Record | Result |
+|---|---|
+| ENC at 30 pF | 618 e on the model line against 642 e from transistor .noise (the line is 5.4% high at 10 pF) |
+| Highest steady rate at 4 fC | 253 kHz, a mean current of 1.0 nA against Rf's 1.16 nA saturation; above it csa_out walks away |
+| Recovery after 16 fC | a 4 fC pulse is within 5% from 2 us on, while csa_out ramps back over 31 us |
