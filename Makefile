@@ -119,3 +119,10 @@ records-model: all
 
 $(addprefix records-,$(RECORDS)): records-%: records-model
 	$(PYTHON) tools/records.py $* --run $(RECORD_RUN) --out doc/records/$*.md
+
+# datasheet curves and results table from the last `make signoff`, e.g. make datasheet RUN_LABEL="... on commit abc1234"
+RUN_LABEL ?= $(error give RUN_LABEL, the sign-off run that made build/signoff/aarix)
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/plots.py build/signoff/aarix --label "$(RUN_LABEL)" --out doc/plots
+	$(PYTHON) tools/results.py build/signoff/aarix/spec/values.csv --label "$(RUN_LABEL)" --out doc/results.md

@@ -5,9 +5,10 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
 specification and the plan. Each finding below came with a concrete failing case. The plan was fixed for every
 finding, and no limit of the specification was eased. A second reading of the revised plan added the cases S1 to S3.
 
-The last column names the testbench or run that covers each finding. "Runs" says whether that testbench exists in
-this tree and is run by ``signoff run`` at the three corners; a finding whose testbench is not built yet is on the
-pending list (``signoff/pending``).
+The last columns name the testbench or run that covers each finding and whether it runs. "yes" means that the
+testbench is in this tree and ran in ``make signoff`` on commit efa07dc (``signoff run`` of both configurations,
+at the three corners where the row asks for them), whose figures are in ``doc/results.md``. R23 is covered by the
+model's records, which ``make records`` writes outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -62,14 +63,16 @@ pending list (``signoff/pending``).
      - A 10 ns low pulse on enable between clock edges left the channel powered down with enable high.
      - risk logic_bench, wake_up
      - A low enable clears the synchroniser and every state flop asynchronously.
-     - logic testbench case with a 10 ns low pulse on enable
-     - no (pending)
+     - logic testbench (``benches/sequencer_tb.sv``), ten cases of a 10 ns low pulse on enable or rst_n at
+       different moments and clock phases, on the RTL and on the gate-level netlist
+     - yes
    * - R8
      - A lumped alpha + beta*Cd model predicts the central-strip ENC 22 to 24% low.
      - blocks model_agreement
      - The model runs the paper's amplifier model on the same generated strip network.
-     - model testbench at typical
-     - no (pending)
+     - model_agreement row (model testbench at typical): 746.9 e from the model against 752.3 e from nine
+       transistor channels, 0.72% apart
+     - yes
    * - R9
      - The detector alone limits the central-strip signal-to-noise to about 55; the plan reaches about 30.
      - stretch snr_strip
@@ -225,6 +228,7 @@ in ``doc/crossings.md``.
    * - R23
      - Rf saturates near 1 to 1.7 nA, so csa_out returns as a ramp after a large pulse.
      - datasheet
-     - The recovery after 16 fC and the highest rate at 4 fC belong in the datasheet.
-     - datasheet (not written yet, on the pending list)
-     - no
+     - The recovery after 16 fC (2 us) and the highest steady rate at 4 fC (253 kHz) are in the datasheet, from
+       the model's behavioural chain, which carries the measured current of Rf against its voltage.
+     - ``make records`` (``doc/records/recovery.md`` and ``doc/records/rate.md``, outside CI); no transistor run
+     - yes (model only)

@@ -9,7 +9,8 @@ rms or less at 10 pF and 250 ns peaking.
 
 The core (charge amplifier and injection) is drawn, DRC-clean and LVS-matched, and every testbench simulates its
 extracted netlist. The bias, the core's bias legs and filters, the shaper and the sequencer are simulated from their
-schematics. What is not met or not built yet is listed in `signoff/pending`.
+schematics. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is not met yet is listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -73,52 +74,55 @@ the input and would change the drawn core, so it is not built. No change inside 
 
 ## Results
 
-Copied from build/signoff/aarix/spec/table.md of `.ci/run` on a clean clone of commit 3ae27b6 (SIGNOFF OPEN; the
-drawn core's own configuration ended SIGNOFF PASS in the same run). Every transistor row simulates the extracted
-core with every other block from its schematic. The sign-off labels these rows "on the schematic"; the run folders
-show the core taken from its extraction (their cells.spice reads "core, extracted by the project"). "Worst" names the corner where it was read. Rows marked "not measured" have no testbench yet and
-are on the pending list, like every row that is missed.
+From `make signoff` on commit efa07dc (`signoff run signoff/core.toml`, SIGNOFF PASS, then `signoff run
+signoff/aarix.toml`, SIGNOFF OPEN, 16 minutes on 8 cores), as `tools/results.py` writes them into
+doc/results.md. Every transistor row simulates the extracted core with every other block from its schematic.
+The sign-off labels these rows "on the schematic", and the run folders show the core taken from its extraction
+(their cells.spice reads "core, extracted by the project"). "Worst at" names the corner where the worst figure
+was read. The one open row, pz_voltage_low_supply, is on the pending list with its attempts.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status  Netlist |
-|---|---|---|---|---|---|---|------|
-| ENC at 10 pF, 250 ns peaking, from transistor .noise | at most 450 | 380.74 | e | ff_hot | 271.61 | 380.74 | met on the schematic  core extracted, other blocks schematic |
-| Peaking time before trim, from a transistor transient | at least 190, at most 320 | 206.84 | ns | ff_hot | 206.84 | 284.49 | met on the schematic  core extracted, other blocks schematic |
-| INL from 0.5 to 16 fC against a best-fit line, share of full scale | at most 3 | 0.31193 | % | ff_hot | 0.077612 | 0.31193 | met on the schematic  core extracted, other blocks schematic |
-| Nominal 4 fC injection against a 4 fC current pulse at 10 pF, before trim | at most 15 | 12.702 | % | ss_cold | 2.9266 | 12.702 | met on the schematic  core extracted, other blocks schematic |
-| 4 fC pulse 10 us after enable against its settled amplitude | at most 5 | 0.22199 | % | ss_cold | 0.086094 | 0.22199 | met on the schematic  core extracted, other blocks schematic |
-| Active power at typical, whole circuit with transistor-level sequencer, counter running | at most 1.5 | 1.2813 | mW | tt | 1.2813 | 1.2813 | met on the schematic  core extracted, other blocks schematic |
-| Supply current while powered down, clock running, transistor-level sequencer | at most 5 | 4.2468 | uA | ff_hot | 2.7742 | 4.2468 | met on the schematic  core extracted, other blocks schematic |
-| Model central-strip ENC against the transistor strip bench | at most 15 |  | % |  |  |  | not measured  model, not built |
-| Charge gain of the whole circuit at typical | at least 6.8, at most 9.2 | 8.4379 | mV/fC | tt | 8.4379 | 8.4379 | met on the schematic  core extracted, other blocks schematic |
-| Charge gain of the whole circuit at every corner | at least 6, at most 10 | 8.4558 | mV/fC | ff_hot | 7.9264 | 8.4558 | met on the schematic  core extracted, other blocks schematic |
-| Charge gain over fixed-seed mismatch samples | at least 6, at most 10 | 8.4617 | mV/fC | tt sample 2 | 8.413 | 8.4617 | met on the schematic  core extracted, other blocks schematic |
-| Charge amplifier loop phase margin, worst of 0, 10 and 20 pF | at least 55 | 77.596 | deg | ff_hot | 77.596 | 90.209 | met on the schematic  core extracted, other blocks schematic |
-| Shaper amplifier loop phase margin | at least 55 | 85.675 | deg | tt | 85.675 | 86.358 | met on the schematic  core extracted, other blocks schematic |
-| Bias start-up, worst of power-down release and supply ramp | at most 2 | 0.50804 | us | tt | 0.48505 | 0.50804 | met on the schematic  core extracted, other blocks schematic |
-| Self-checking sequencer bench failures | at most 0 |  |  |  |  |  | not measured  logic, not built |
-| Unknown outputs after reset of the gate-level netlist in Icarus | at most 0 |  |  |  |  |  | not measured  logic, not built |
-| Routing violations of the sequencer in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured  logic, not built |
-| Worst setup slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured  logic, not built |
-| Worst hold slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured  logic, not built |
-| Signal-to-noise with 4 fC on the central strip, from transistors | at least 50 | 33.185 |  | tt | 33.185 | 33.185 | missed on the schematic (stretch)  core extracted, other blocks schematic |
-| ENC slope from 0 to 20 pF | at most 20 | 14.263 | e/pF | tt | 14.263 | 14.263 | met on the schematic (stretch)  core extracted, other blocks schematic |
-| 4 fC pulse 10 us after enable against its settled amplitude, with vddd 0.24 V below vdd | at most 5 | 0.10427 | % | ff_hot vddd=1.08 | 0.10427 | 0.10427 | met on the schematic  core extracted, other blocks schematic |
-| 4 fC on the central strip 10 us after enable against its settled amplitude, after a long power-down | at most 5 | 0.2216 | % | ss_cold | 0.025816 | 0.2216 | met on the schematic  core extracted, other blocks schematic |
-| powered-down input level against the active one; a few mV above it, Rf saturates after wake-up on a strip | at least -30, at most 5 | -9.943 | mV | tt sample 5 | -14.706 | -9.943 | met on the schematic  core extracted, other blocks schematic |
-| powered-down input level against the active one, slow at 1.08 V and 85 C | at least -30, at most 5 | -7.3465 | mV | ss_cold temp=85 | -7.3465 | -7.3465 | met on the schematic  core extracted, other blocks schematic |
-| powered-down input level against the active one, fast at 1.32 V and -20 C | at least -30, at most 5 | -19.587 | mV | ff_hot temp=-20 | -19.587 | -19.587 | met on the schematic  core extracted, other blocks schematic |
-| 4 fC on the central strip 10 us after enable against its settled amplitude, slow at 1.08 V and 85 C | at most 5 | 0.74732 | % | ss_cold temp=85 | 0.74732 | 0.74732 | met on the schematic  core extracted, other blocks schematic |
-| always-on hold current within 2% of its final value after a supply ramp from 0 V | at most 2 | 1.015 | us | ss_cold | 0.217 | 1.015 | met on the schematic  core extracted, other blocks schematic |
-| signal-to-noise with 4 fC on the central strip at every corner (stretch) | at least 50 | 28.79 |  | ff_hot | 28.79 | 38.262 | missed on the schematic (stretch)  core extracted, other blocks schematic |
-| DC voltage across Rpz before the pulse, v(a) - v(b) | at least -10, at most 10 | 6.8715 | mV | ss_cold sample 3 | -5.818 | 6.8715 | met on the schematic  core extracted, other blocks schematic |
-| DC voltage across Rpz before the pulse, fast at 1.08 V and 85 C | at least -10, at most 10 | -14.624 | mV | ff_hot vdd=1.08 vddd=1.08 | -14.624 | -14.624 | missed on the schematic  core extracted, other blocks schematic |
-| 4 fC pulse 2 us after the charge, share of its peak, either sign | at most 1 | 1.0661 | % | ss_cold sample 4 | 0.00093524 | 1.0661 | missed on the schematic (stretch)  core extracted, other blocks schematic |
-| Fall of the charge gain from 0 to 20 pF, share of the gain at 0 pF | at most 5 | 18.478 | % | ff_hot | 12.516 | 18.478 | missed on the schematic (stretch)  core extracted, other blocks schematic |
-| Neighbour strip's amplitude against the central strip's, 4 fC on the central strip | at most 8 | 14.718 | % | ff_hot | 11.994 | 14.718 | missed on the schematic (stretch)  core extracted, other blocks schematic |
-| Output for each mV of vdd ripple, as charge at the input, worst frequency from 10 kHz to 10 MHz | at most 400 | 4030.2 | e/mV | tt | 3904.8 | 4030.2 | missed on the schematic (stretch)  core extracted, other blocks schematic |
-
-The held-input row above ran its mismatch samples at tt only. From the next commit on it runs them at all three
-corners, which gave -21.5 to -4.7 mV over 30 samples (`signoff sim signoff/aarix.toml hold`).
+| Row | Limit | Least | Typical | Greatest | Unit | Worst at | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| ENC at 10 pF, 250 ns peaking, from transistor .noise | at most 450 | 271.61 | 315.7 | 380.74 | e | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Peaking time before trim, from a transistor transient | at least 190, at most 320 | 206.84 | 243.18 | 284.49 | ns | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| INL from 0.5 to 16 fC against a best-fit line, share of full scale | at most 3 | 0.077612 | 0.077612 | 0.31193 | % | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Nominal 4 fC injection against a 4 fC current pulse at 10 pF, before trim | at most 15 | 2.9266 | 2.9266 | 12.702 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| 4 fC pulse 10 us after enable against its settled amplitude | at most 5 | 0.086094 | 0.13801 | 0.22199 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Active power at typical, whole circuit with transistor-level sequencer, counter running | at most 1.5 | 1.2813 | 1.2813 | 1.2813 | mW | tt | extracted core, other blocks schematic | met on the schematic |
+| Supply current while powered down, clock running, transistor-level sequencer | at most 5 | 2.7742 | 3.0319 | 4.2468 | uA | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Model central-strip ENC against the transistor strip bench | at most 15 | 0.72254 | 0.72254 | 0.72254 | % | tt | model, against the extracted core | met on the schematic |
+| Charge gain of the whole circuit at typical | at least 6.8, at most 9.2 | 8.4379 | 8.4379 | 8.4379 | mV/fC | tt | extracted core, other blocks schematic | met on the schematic |
+| Charge gain of the whole circuit at every corner | at least 6, at most 10 | 7.9264 | 8.4379 | 8.4558 | mV/fC | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Charge gain over fixed-seed mismatch samples | at least 6, at most 10 | 8.413 |  | 8.4617 | mV/fC | tt sample 2 | extracted core, other blocks schematic | met on the schematic |
+| Charge amplifier loop phase margin, worst of 0, 10 and 20 pF | at least 55 | 77.596 | 82.621 | 90.209 | deg | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Shaper amplifier loop phase margin | at least 55 | 85.675 | 85.675 | 86.358 | deg | tt | extracted core, other blocks schematic | met on the schematic |
+| Bias start-up, worst of power-down release and supply ramp | at most 2 | 0.48505 | 0.50804 | 0.50804 | us | tt | extracted core, other blocks schematic | met on the schematic |
+| Self-checking sequencer bench failures | at most 0 | 0 | 0 | 0 |  | tt | RTL and gate-level netlist | met |
+| Unknown outputs after reset of the gate-level netlist in Icarus | at most 0 | 0 | 0 | 0 |  | tt | RTL and gate-level netlist | met |
+| Routing violations of the sequencer in the stock OpenROAD flow | at most 0 | 0 | 0 | 0 |  | tt | routed sequencer | met |
+| Worst setup slack at the slow corner with 5% derate | at least 0 | 23.167 | 23.167 | 23.167 | ns | tt | routed sequencer | met |
+| Worst hold slack at the fast corner with 5% derate | at least 0 | 0.133 | 0.133 | 0.133 | ns | tt | routed sequencer | met |
+| Signal-to-noise with 4 fC on the central strip, from transistors | at least 50 | 33.185 | 33.185 | 33.185 |  | tt | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| ENC slope from 0 to 20 pF | at most 20 | 14.263 | 14.263 | 14.263 | e/pF | tt | extracted core, other blocks schematic | met on the schematic (stretch) |
+| 4 fC pulse 10 us after enable against its settled amplitude, with vddd 0.24 V below vdd | at most 5 | 0.10427 |  | 0.10427 | % | ff_hot vddd=1.08 | extracted core, other blocks schematic | met on the schematic |
+| 4 fC on the central strip 10 us after enable against its settled amplitude, after a long power-down | at most 5 | 0.025816 | 0.029927 | 0.2216 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| powered-down input level against the active one; a few mV above it, Rf saturates after wake-up on a strip | at least -30, at most 5 | -21.515 |  | -4.7179 | mV | ff_hot sample 2 | extracted core, other blocks schematic | met on the schematic |
+| powered-down input level against the active one, slow at 1.08 V and 85 C | at least -30, at most 5 | -7.3465 |  | -7.3465 | mV | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
+| powered-down input level against the active one, fast at 1.32 V and -20 C | at least -30, at most 5 | -19.587 |  | -19.587 | mV | ff_hot temp=-20 | extracted core, other blocks schematic | met on the schematic |
+| 4 fC on the central strip 10 us after enable against its settled amplitude, slow at 1.08 V and 85 C | at most 5 | 0.74732 |  | 0.74732 | % | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
+| always-on hold current within 2% of its final value after a supply ramp from 0 V | at most 2 | 0.217 | 0.333 | 1.015 | us | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| signal-to-noise with 4 fC on the central strip at every corner (stretch) | at least 50 | 28.79 | 33.185 | 38.262 |  | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| DC voltage across Rpz before the pulse, v(a) - v(b) | at least -10, at most 10 | -5.818 |  | 6.8715 | mV | ss_cold sample 3 | extracted core, other blocks schematic | met on the schematic |
+| DC voltage across Rpz before the pulse, fast at 1.08 V and 85 C | at least -10, at most 10 | -14.624 |  | -14.624 | mV | ff_hot vdd=1.08 vddd=1.08 | extracted core, other blocks schematic | missed on the schematic |
+| 4 fC pulse 2 us after the charge, share of its peak, either sign | at most 1 | 0.00093524 |  | 1.0661 | % | ss_cold sample 4 | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Fall of the charge gain from 0 to 20 pF, share of the gain at 0 pF | at most 5 | 12.516 | 13.726 | 18.478 | % | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Neighbour strip's amplitude against the central strip's, 4 fC on the central strip | at most 8 | 11.994 | 12.672 | 14.718 | % | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Output for each mV of vdd ripple, as charge at the input, worst frequency from 10 kHz to 10 MHz | at most 400 | 3904.8 | 4030.2 | 4030.2 | e/mV | tt | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Self-checking sequencer bench failures on the gate-level netlist | at most 0 | 0 | 0 | 0 |  | tt | RTL and gate-level netlist | met |
+| Series noise resistance R_N of the amplifier model, from the ENC slope and the peaking time | at most 168 | 82.943 | 82.943 | 82.943 | Ohm | tt | model, against the extracted core | met on the schematic |
+| ENC at 0 pF of the model's line alpha + beta*Cd | at most 250 | 190.22 | 190.22 | 190.22 | e | tt | model, against the extracted core | met on the schematic |
+| Charge gain predicted from the block values against the transistor transient at 10 pF | at most 15 | 5.6498 | 5.6498 | 5.6498 | % | tt | model, against the extracted core | met on the schematic |
+| Peaking time predicted from the block values against the transistor transient at 10 pF | at most 8 | 0.38964 | 0.38964 | 0.38964 | % | tt | model, against the extracted core | met on the schematic |
 
 | Row of `signoff/core.toml` (the drawn core alone) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -220,17 +224,18 @@ the models and the cells, and `benches/measure.py` turns what a deck writes into
 | hold | channel, operating points active and powered down | hold_offset_mv | input_hold, input_hold_slow_hot, input_hold_fast_cold |
 | strip | nine channels on the generated strip network | snr, neighbour_pct | snr_strip, snr_strip_corners, strip_neighbour |
 | psrr | channel with the detector on vdd, ac on vdd | psrr_e_per_mv, psrr_worst_hz | psrr |
+| model (command, `tools/model.py`) | block decks of the channel, the amplifier model and nine transistor channels on the strip network, at tt (`doc/model.md`) | model_error_pct, alpha_e, beta_e_per_pf, cin_pf, rn_ohm, gain_error_pct, peaking_error_pct | model_agreement, model_series_resistance, model_enc_0pf, model_gain, model_peaking |
 | logic (command, `benches/logic.py`) | sequencer RTL and its gate-level netlist in Icarus: a self-checking testbench against a cycle model (52 cases, seeded clock phases) and a reset test of the netlist | failures, netlist_failures, unknowns | logic_bench, logic_netlist, logic_reset |
 | flow (command, `flow/run.sh`) | sequencer through the kit's stock OpenROAD flow, slow and fast corners with a 5% derate (`doc/flow.md`) | route_violations, setup_slack_ns, hold_slack_ns | flow_drc, flow_setup, flow_hold |
 | core_step (`signoff/core.toml`) | drawn core with its bias and the shaper's input network | csa_step_mv_per_fc | csa_step |
 | rules (`signoff/core.toml`) | `tools/rules.py` on the drawn GDS | lu_b_violations, wide_metal_violations | latchup_ties, wide_metal_spacing |
 
-The model testbench of the locked row model_agreement is not built yet.
-
-Three planted faults check that the sign-off catches a slip: a hold-reference mirror drawn ten times too wide
-(`tests/faults/hold_mirror_width.patch`, caught by input_hold), settle ending one clock late in the sequencer
-(`tests/faults/settle_count.patch`, caught by logic_bench), and in the layout the top plate of Cf left off the
-input strap (`tests/faults/open_feedback_plate.patch`, caught by LVS).
+Four planted faults check that the sign-off catches a slip: a hold-reference mirror drawn ten times too wide
+(`tests/faults/hold_mirror_width.patch`, caught by input_hold), the core bias's reference diode drawn four times
+too wide, which cuts M1's current and raises the model's series noise resistance
+(`tests/faults/core_bias_reference_width.patch`, caught by model_series_resistance), settle ending one clock late
+in the sequencer (`tests/faults/settle_count.patch`, caught by logic_bench), and in the layout the top plate of Cf
+left off the input strap (`tests/faults/open_feedback_plate.patch`, caught by LVS).
 
 ## Commands
 
@@ -243,8 +248,8 @@ The tests and the whole sign-off, as CI runs them:
 
     make check
 
-`make check` runs the pytest suite (measurement scripts, strip generator, layout rules, sizing table, noise
-breakdown), then `signoff run signoff/core.toml` and `signoff run signoff/aarix.toml`. One testbench at one corner
+`make check` runs the pytest suite (measurement scripts, model, logic and flow report readers, strip generator,
+layout rules, sizing table, noise breakdown, datasheet curves and results table), then `signoff run signoff/core.toml` and `signoff run signoff/aarix.toml`. One testbench at one corner
 is `make bench-pulse CORNER=ss_cold`. Other targets:
 
 | Target | What it does |
@@ -256,12 +261,14 @@ is `make bench-pulse CORNER=ss_cold`. Other targets:
 | `make noise` | the ENC breakdown at ff_hot, one part changed at a time |
 | `make logic-check` | the logic testbench in build/logic, non-zero on any failure or unknown |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow |
+| `make records` | the model's records too long for CI (ENC against Cd to 30 pF, rate, recovery) into doc/records/ |
+| `make datasheet RUN_LABEL=...` | the datasheet's curves (doc/plots/) and doc/results.md from the last `make signoff` |
 
 ## Required tools
 
 The checkout needs ngspice 45 with OSDI and the Icarus Verilog co-simulation (`ivlng`), Yosys with `read_slang`,
 Icarus Verilog, KLayout with its Python module, Magic and Netgen (through `signoff extract`), OpenROAD and its
-stock flow (ORFS, under `$FLOW_HOME`, by default /opt/orfs/flow), Python 3 with pytest, gdstk and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of
+stock flow (ORFS, under `$FLOW_HOME`, by default /opt/orfs/flow), Python 3 with pytest, gdstk, numpy and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff run` means that a configuration is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
 

@@ -7,7 +7,10 @@ drives the 200 fF input of a discriminator. The noise is 316 e rms at 10 pF and 
 corner. A small sequencer powers the channel up on the chip's power-pulse enable, and a charge-injection switch lets
 a tester check the channel without a detector.
 
-RUNSENTENCE
+Every figure in this datasheet comes from one sign-off run, `make signoff` on commit efa07dc (`signoff run
+signoff/core.toml`, SIGNOFF PASS, then `signoff run signoff/aarix.toml`, SIGNOFF OPEN with one own row open),
+unless it names another. The curves are drawn from that run's folders by `tools/plots.py`, and
+[doc/results.md](results.md) lists every row of the run.
 
 ## Block diagram
 
@@ -58,7 +61,8 @@ does not have to be recharged through Rf at wake-up.
 | Clock | 40 MHz |
 
 The source of M1 is vdd, so the detector must return to vdd. With the detector on ground, vdd ripple appears
-between M1's gate and source and reaches the output at about 66,000 e for each millivolt.
+between M1's gate and source and reaches the output at about 66,000 e for each millivolt (a run on the first cut of the channel, design
+review R20).
 
 ## Power-up sequence
 
@@ -79,7 +83,11 @@ The first edge is the first rising edge of clk after enable rises. inject follow
 
 ![wake-up after enable](plots/wake.png)
 
-WAKESENTENCE
+The curve shows out from enable on, with 4 fC at 10 us and 25 us. While powered down, out sits near vdd. It
+falls once the bias starts, swings while the input and the shaper find their levels in the settle phase, and
+rests at its baseline from about 3 us on. 10 us after enable the pulse is within 0.09 to 0.22% of its settled
+amplitude over the corners (limit 5%), and within 0.75% on the nine-strip network after a long power-down at ss,
+1.08 V and 85 C.
 
 ## Results
 
@@ -89,7 +97,26 @@ samples. Transistor figures simulate the drawn core from its extraction (capacit
 every other block from its schematic. The full table with every own and stretch row is in doc/results.md,
 generated from the same run.
 
-RESULTSTABLE
+| Figure | Limit | ss_cold | tt | ff_hot | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| ENC at 10 pF, 250 ns, transistor .noise | at most 450 | 271.6 | 315.7 | 380.7 | e rms | extracted core |
+| Peaking time before trim | 190 to 320 | 284.5 | 243.2 | 206.8 | ns | extracted core |
+| INL, 0.5 to 16 fC, share of full scale | at most 3 | 0.08 | 0.08 | 0.31 | % | extracted core |
+| Charge gain of the whole circuit (wake testbench) | 6 to 10 (6.8 to 9.2 at tt) | 7.93 | 8.44 | 8.46 | mV/fC | extracted core |
+| Injection of 4 fC against a 4 fC current pulse | at most 15 | 12.7 | 2.9 | 6.0 | % | extracted core |
+| Pulse 10 us after enable against its settled amplitude | at most 5 | 0.22 | 0.14 | 0.09 | % | extracted core |
+| Active power, counter running | at most 1.5 at tt | | 1.281 | | mW | extracted core |
+| Supply current while powered down, clock running | at most 5 | 2.77 | 3.03 | 4.25 | uA | extracted core |
+| Charge amplifier phase margin, worst of 0, 10 and 20 pF | at least 55 | 90.2 | 82.6 | 77.6 | degrees | extracted core |
+| Bias start-up | at most 2 | 0.50 | 0.51 | 0.49 | us | schematic |
+| Model central-strip ENC against transistors | at most 15 at tt | | 0.72 | | % | model and extracted core |
+| ENC slope, 0 to 20 pF (stretch) | at most 20 at tt | | 14.3 | | e/pF | extracted core |
+| Signal-to-noise, 4 fC on the central strip (stretch) | at least 50 at tt | 38.3 | 33.2 | 28.8 | | extracted core |
+
+Over ten fixed-seed mismatch samples at tt the charge gain stays within 8.41 to 8.46 mV/fC. The sequencer's
+testbench and reset test found no failure and no unknown, and in the stock OpenROAD flow it routes with no
+violation, with 23.2 ns of setup slack at the slow corner and 0.13 ns of hold slack at the fast one
+(`doc/flow.md`).
 
 The ENC is a .noise figure of the static channel. ngspice has no periodic noise analysis, and the sequencer's clock
 is gated once ready is high, so the channel is static while it takes data.
@@ -98,7 +125,27 @@ is gated once ready is high, so the channel is static while it takes data.
 
 ![ENC against detector capacitance](plots/enc.png)
 
-MODELTEXT
+The channel's noise follows the line of "Noise Performance Modeling of Silicon Microstrip Detectors and of Their
+Readout Amplifiers" (section "Readout Amplifier Model"), ENC = alpha + beta Cd, which the model testbench fits
+at tt from transistor .noise at 0 and 20 pF. The model then stands for the amplifier on the nine-strip network
+of the strip testbench (10 cm strips, 10 nA and 10 MOhm each), and its central-strip ENC is compared with nine
+transistor channels on the same network. `doc/model.md` gives the equations and how each parameter is simulated.
+
+| Model parameter at tt | Model | Transistors |
+|---|---|---|
+| alpha (ENC at 0 pF) | 190.2 e | |
+| beta (slope) | 14.26 e/pF | |
+| Cin = alpha/beta - Cf | 13.2 pF | |
+| R_N = 2 beta^2 tau / (e^2 k T) | 82.9 Ohm | |
+| Central-strip ENC, 4 fC at the centre of strip 5 | 746.9 e | 752.3 e (0.72% apart) |
+| Charge gain at 10 pF | 8.91 mV/fC | 8.44 mV/fC |
+| Peaking time at 10 pF | 244.1 ns | 243.2 ns |
+| Leakage (10 nA) and bias resistor (10 MOhm) terms | 167.4 e and 120.4 e | |
+
+The central-strip ENC is about twice the ENC at 10 pF, because only part of the charge crosses the coupling
+capacitors to the strip's end and the 30 Ohm/cm metal line adds series noise of its own. The signal-to-noise
+ratio on the strip is 33.2 at tt, against the stretch target of 50. The detector alone limits it to about 55.
+On the model's line, ENC reaches 618 e at 30 pF, against 642 e from transistor .noise (`doc/records/enc.md`).
 
 ## Pulse shape and linearity
 
@@ -106,17 +153,36 @@ MODELTEXT
 
 ![INL residuals](plots/inl.png)
 
-PULSETEXT
+The charge gain at out is 8.44 mV/fC at tt and 7.90 to 8.51 mV/fC over the corners, with the peaking
+time between 207 and 284 ns (slow passives make it longest). A 16 fC pulse stays linear within 0.31% of
+full scale. With Rpz set for the charge amplifier's real feedback pole, a 4 fC pulse is back within 0.006% of its
+peak 2 us after the charge at tt, and within 0.73% at ss_cold, where the passives are slowest.
 
 ## Supply rejection
 
 ![supply rejection](plots/psrr.png)
 
-PSRRTEXT
+With the detector returned to vdd, a ripple on vdd appears at out as 3,900 to 4,030 electrons at the
+input for each millivolt, worst near 700 kHz, where the shaper passes most. The path that remains is M1's
+gate-drain overlap to the folding node, which is referred to ground, so the ripple charge on it returns through
+Cf. A cascode on M1's drain referred to vdd cut it to about 900 e per mV in a probe deck, but it changes the
+drawn core and is not built, so the stretch target of 400 e per mV is not met. Below 10 kHz the figure settles near 650 e per mV.
 
 ## Recovery after large pulses and rate
 
-RATETEXT
+The feedback device Rf is a triode PMOS that carries at most about 1.2 nA (1.16 nA at tt). A large pulse
+therefore leaves csa_out as a ramp, and the pole-zero cancellation does not hold meanwhile. Both figures below
+come from the model's behavioural chain at tt, which carries the measured current of Rf and Rpz against their
+voltage (`make records`, `doc/records/rate.md` and `doc/records/recovery.md`). No transistor run checks them.
+
+| Figure at tt, 10 pF | Value | Criterion |
+|---|---|---|
+| Recovery after 16 fC | 2 us | a 4 fC pulse after that delay, and at every later delay, peaks within 5% of a lone one |
+| Return of csa_out after 16 fC | 31 us | csa_out within 1% of its 71 mV step |
+| Highest steady rate of 4 fC pulses | 253 kHz | the last pulse of a train within 5% of a lone one and steady, csa_out settled |
+
+Above about 250 kHz of 4 fC pulses the mean input current exceeds what Rf carries, and csa_out walks away from
+its rest.
 
 ## Layout
 
@@ -128,4 +194,16 @@ core's bias legs and filters, the shaper and the sequencer are simulated from th
 
 ## Unmet figures
 
-UNMETTEXT
+Every binding row of the specification is met in the run named above. The figures below are not, and each is on
+the pending list with its reason.
+
+| Figure | Target | Reached | Why |
+|---|---|---|---|
+| Voltage across Rpz, fast at 1.08 V and 85 C (own row) | within 10 mV | -14.6 mV | M1's gate current through Rf moves csa_out with the supply at the fast and hot corner, and nothing at node b follows it (`doc/attempts/pz_voltage_low_supply.md`) |
+| Signal-to-noise on the central strip (stretch) | at least 50 | 33.2 at tt, 28.8 at ff_hot | the detector alone limits it to about 55 through charge division and the metal line's noise |
+| Gain change from 0 to 20 pF (own stretch row) | at most 5% | 12.5 to 18.5% | csa_out drives Rs and C1 directly, and no buffer is built |
+| Neighbour strip against the central one (own stretch row) | at most 8% | 12.0 to 14.7% | the same cause as the gain change |
+| Supply rejection (own stretch row) | at most 400 e/mV | 3,900 to 4,030 e/mV | M1's gate-drain overlap to the ground-referred folding node |
+| Tail 2 us after a 4 fC pulse (own stretch row) | at most 1% | 1.07% at ss_cold over mismatch, and 1.49% at ss, 1.08 V and 85 C (`doc/crossings.md`, commit 606492f) | the slow passives put the peaking time near 300 ns, and the pulse decays that slowly of itself |
+
+The recovery and rate figures come from the model alone, and the noise of a clocked circuit is not simulated.
