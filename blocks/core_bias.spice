@@ -31,8 +31,15 @@ XM8 pcas ib_core vss vss sg13_lv_nmos w=2.25u l=2.8u as=0.68p ad=0.68p ps=5.1u p
 XM9 pcas pcas vdd vdd sg13_lv_pmos w=40u l=10u ng=4 as=6p ad=6p ps=44u pd=44u
 
 * sink cascode bias
+* A replica of M3 at its current density stands on fold_copy, so the fold node follows fold_copy over process
+* and temperature. fold_copy follows 0.6 of vdd, which keeps M1's gate-drain voltage, and so its gate current
+* through Rf, nearly constant over the supply range.
 XM10 ncas pbias vdd vdd sg13_lv_pmos w=14u l=2u ng=2 as=2.1p ad=2.1p ps=15.2u pd=15.2u
-XM11 ncas ncas vss vss sg13_lv_nmos w=2.4u l=10u as=0.72p ad=0.72p ps=5.4u pd=5.4u
+XM11 ncas ncas fold_copy vss sg13_lv_nmos w=8.5u l=0.5u as=2.55p ad=2.55p ps=17.6u pd=17.6u
+XMcopy fold_copy ib_core vss vss sg13_lv_nmos w=4.5u l=2.8u as=1.35p ad=1.35p ps=9.6u pd=9.6u
+XRcopy_top copy_supply fold_copy vss rppd w=0.5u l=83u
+XRcopy_bottom fold_copy vss vss rppd w=0.5u l=125u
+XMcopy_switch copy_supply en_hv_b vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * noise filters
 * Each filter is bypassed by a transmission gate while settle is high, so that the gates reach their level
@@ -50,7 +57,8 @@ XCf2 vdd pbias_f cap_cmim w=58u l=58u
 XRf3 ncas ncas_f vss rhigh w=0.5u l=1700u
 XMf3n ncas settle_hv ncas_f vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMf3p ncas settle_hv_b ncas_f vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XCf3 ncas_f vss cap_cmim w=58u l=58u
+XCf3 ncas_f vss cap_cmim w=36.7u l=36.7u
+XCf3_supply vdd ncas_f cap_cmim w=45u l=45u
 
 XRf4 pcas pcas_f vss rhigh w=0.5u l=1700u
 XMf4n pcas settle_hv pcas_f vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -155,6 +155,15 @@ the entry.
   with the present core: XMin on a quiet supply gave 8507 e per mV, the whole shaper on it 8407, XRb on it
   5567 and the follower's drain on it 5697. The cascode raised M1's gate current into in, so csa_out sat
   16 to 24 mV below in with its gate at vdd - 0.9 V.
+- **-14.6 mV across Rpz at ff, 1.08 V and 85 C** (row pz_voltage_low_supply, `.ci/run` on a clean clone of
+  3ae27b6). The fold node under M1 sat at a fixed level above ground (0.47 to 0.50 V at ff_hot), so M1's
+  gate-drain voltage fell from 0.53 to 0.32 V with the supply, and its gate current through Rf moved csa_out
+  from 2.6 mV above in to 13.2 mV below it, which nothing at b followed. Fixed in the core bias: the sink
+  cascode's gate comes from a replica of M3 at M3's current density standing on fold_copy, which a divider
+  holds at 0.6 of vdd less a bias-current offset, so the fold node follows the supply and M1's gate-drain
+  voltage varies by 0.14 V in place of 0.21 V. The row then reads -5.5 mV, and the fold node that follows vdd
+  also cut the supply rejection from about 4,000 to about 1,000 e per mV (`signoff sim signoff/aarix.toml
+  pulse psrr --corner tt,ss_cold,ff_hot`, third attempt in doc/attempts/pz_voltage_low_supply.md).
 
 ## Sequencer and testbenches
 

@@ -31,9 +31,38 @@ and slow passives, which no row can express, it gives +13.2 mV against +6.3 mV f
 (`tools/crossings.sh pulse` with the changed copy). The spread over the corners and crossings stays near 21 mV,
 wider than the 20 mV window, so the built device was kept.
 
-## Best figure and what would reach it
+## Attempt 3: fold node following the supply
 
-Best figure: -8.5 mV at this crossing, at the cost of +13.2 mV at another (attempt 2). The built design reads
--14.6 mV. A third attempt would have to make b follow M1's gate current, for example a replica of M1's gate
-leakage in the shaper's bias, or the cascode on M1's drain that would also mend the supply rejection and which
-changes the drawn core.
+Runs of the operating point at ff_hot confirmed the cause. At 1.32 V csa_out sat 2.6 mV above in, at 1.08 V
+13.2 mV below it, while b followed in within 1.4 mV. The fold node under M1 stayed near 0.47 to 0.50 V, so M1's
+gate-drain voltage fell from 0.53 to 0.32 V with the supply. A probe that lowered the sink cascode's gate by the
+supply's fall (an ideal source in a copy of the core bias, not kept) put csa_out 6.1 mV above in at 1.08 V, so
+full tracking overshoots and about half of it is enough.
+
+The core bias now makes the sink cascode's gate from a replica of M3 (8.5/0.5 um at M3's 1.36 uA/um) standing on
+fold_copy, a node that a divider of rppd (42 and 64 kOhm, switched off in power-down) holds at 0.6 of vdd, less
+the drop of a 22 uA bias leg across the divider. The fold node then sits at 0.29, 0.40 and 0.52 V at ss_cold, tt
+and ff_hot and at 0.39 V at ff_hot with 1.08 V. Part of the filter capacitor of the cascode gate returns to vdd,
+so the fold node follows a ripple as well.
+
+Pulse testbench without mismatch (`signoff sim signoff/aarix.toml pulse --corner tt,ss_cold,ff_hot --samples 0`
+on a copy of the tree with the change, which was then committed unchanged):
+
+| Case | Built before (mV) | Attempt 3 (mV) |
+|---|---|---|
+| tt | -3.9 | -4.2 |
+| ss_cold | 4.8 | 5.3 |
+| ff_hot | -0.6 | -1.6 |
+| tt, 1.08 V | -5.5 | -3.8 |
+| ff_hot, 1.08 V (this row) | -14.6 | -5.5 |
+
+At the six crossings (`tools/crossings.sh pulse`) the voltage across Rpz spans -8.2 to +6.3 mV, against -14.6 to
++6.3 mV before (doc/crossings.md). Fast, cold, fast passives and 1.08 V together, which no row or crossing of
+record covers, gives -11.0 mV against -9.0 mV before. ENC, gain, peaking time, INL, injection, stability and
+start-up stay within a few tenths of a percent at the three corners, the supply current rises by about 18 uA
+in the divider, and the powered-down current at ff_hot by 2 nA. The supply rejection improved from about 4,000
+to about 1,000 e per mV, because M1's gate-drain overlap now sees only part of the ripple.
+
+## Result
+
+The third attempt meets the row, and it is the built design.
