@@ -118,10 +118,10 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | XMA | 4 | 1 | 1 | 0.124 | 30.5 | 0.0311 | nmos_tt, 1 um |
 | XMB | 1 | 1 | 1 | 0.0506 | 30.4 | 0.0506 | nmos_tt, 1 um |
 | XMP4 | 2 | 4 | 1 | 0.0506 | 23.8 | 0.0253 | pmos_tt, 2 um |
-| XMO1 | 2 | 4 | 1 | 0.124 | 19.0 | 0.0622 | pmos_tt, 2 um |
-| XMO2 | 6 | 4 | 3 | 0.154 | 23.9 | 0.0256 | pmos_tt, 2 um |
-| XMH1 | 2 | 4 | 1 | 0.278 | 21.4 | 0.139 | nmos_tt, 2 um |
-| XMH2 | 12 | 4 | 6 | 2.14 | 20.2 | 0.179 | nmos_tt, 2 um |
+| XMO1 | 1 | 4 | 1 | 0.0673 | 18.9 | 0.0673 | pmos_tt, 2 um |
+| XMO2 | 3 | 4 | 3 | 0.0836 | 23.7 | 0.0279 | pmos_tt, 2 um |
+| XMH1 | 1 | 4 | 1 | 0.151 | 20.9 | 0.151 | nmos_tt, 2 um |
+| XMH2 | 10 | 4 | 10 | 1.9 | 19.8 | 0.19 | nmos_tt, 2 um |
 
 ## Core bias
 
@@ -146,8 +146,10 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | XM7 | 14 | 2 | 2 | 11.5 | 9.2 | 0.824 | pmos_tt, 2 um |
 | XM8 | 2.25 | 2.8 | 1 | 11.4 | 6.7 | 5.08 | nmos_tt, 2 um |
 | XM9 | 40 | 10 | 4 | 11.4 | 7.1 | 0.286 | pmos_tt, 10 um |
-| XM10 | 14 | 2 | 2 | 11.5 | 9.2 | 0.822 | pmos_tt, 2 um |
-| XM11 | 2.4 | 10 | 1 | 11.5 | 3.8 | 4.79 | nmos_tt, 10 um |
+| XM10 | 14 | 2 | 2 | 11.5 | 9.2 | 0.821 | pmos_tt, 2 um |
+| XM11 | 8.5 | 0.5 | 1 | 11.5 | 19.7 | 1.35 | nmos_tt, 0.5 um |
+| XMcopy | 4.5 | 2.8 | 1 | 23.8 | 6.6 | 5.29 | nmos_tt, 2 um |
+| XMcopy_switch | 8 | 0.5 | 1 | 18.6 | - | 2.32 | pmos_tt, 0.5 um |
 | XMf1n | 5 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | XMf1p | 5 | 0.13 | 1 | < 0.001 | - | - | pmos_tt, 0.13 um |
 | XMf2n | 2 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
@@ -169,9 +171,9 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 
 | device | W (um) | L (um) | fingers | current (uA) | gm/ID (1/V) | current density (uA/um) | table |
 |---|--:|--:|--:|--:|--:|--:|---|
-| XM1 | 2000 | 0.35 | 160 | 746 | 21.9 | 0.373 | pmos_tt, 0.5 um |
-| XM2 | 140 | 2.8 | 14 | 789 | 6.4 | 5.64 | nmos_tt, 2 um |
-| XMfoot | 100 | 0.13 | 10 | 789 | - | 7.89 | nmos_tt, 0.13 um |
+| XM1 | 2000 | 0.35 | 160 | 747 | 21.8 | 0.374 | pmos_tt, 0.5 um |
+| XM2 | 140 | 2.8 | 14 | 791 | 6.4 | 5.65 | nmos_tt, 2 um |
+| XMfoot | 100 | 0.13 | 10 | 791 | - | 7.91 | nmos_tt, 0.13 um |
 | XM3 | 32 | 0.5 | 4 | 43.4 | 19.7 | 1.36 | nmos_tt, 0.5 um |
 | XM4 | 56 | 2 | 8 | 43.4 | 8.9 | 0.775 | pmos_tt, 2 um |
 | XM5 | 160 | 0.5 | 16 | 43.4 | 21.1 | 0.271 | pmos_tt, 0.5 um |
@@ -181,7 +183,7 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | XMrf | 1 | 10 | 1 | < 0.001 | - | - | pmos_tt, 10 um |
 | XMs1 | 0.3 | 1 | 1 | < 0.001 | - | - | nmos_tt, 1 um |
 | XMs2 | 0.15 | 1 | 1 | < 0.001 | - | - | pmos_tt, 1 um |
-| XMhold | 4 | 0.35 | 1 | 2.14 | 19.5 | 0.536 | pmos_tt, 0.5 um |
+| XMhold | 4 | 0.35 | 1 | 1.9 | 20.1 | 0.475 | pmos_tt, 0.5 um |
 | XMhold_n | 0.3 | 0.5 | 1 | < 0.001 | - | - | nmos_tt, 0.5 um |
 | XMhold_p | 0.3 | 0.5 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
 
@@ -196,9 +198,9 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 
 | device | W (um) | L (um) | fingers | current (uA) | gm/ID (1/V) | current density (uA/um) | table |
 |---|--:|--:|--:|--:|--:|--:|---|
-| XMpz | 19 | 10 | 19 | 0.0036 | - | 0.000189 | pmos_tt, 10 um |
+| XMpz | 19 | 10 | 19 | 0.00385 | - | 0.000203 | pmos_tt, 10 um |
 | XMpz_n | 2 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
-| XMpz_p | 2 | 0.13 | 1 | 0.00359 | - | 0.0018 | pmos_tt, 0.13 um |
+| XMpz_p | 2 | 0.13 | 1 | 0.00385 | - | 0.00192 | pmos_tt, 0.13 um |
 | XMin | 158.4 | 0.2 | 24 | 80.9 | 22.7 | 0.51 | pmos_tt, 0.13 um |
 | XMsink | 27 | 1 | 10 | 101 | 11.4 | 3.75 | nmos_tt, 1 um |
 | XMcas | 50 | 0.5 | 10 | 20.3 | 25.8 | 0.407 | nmos_tt, 0.5 um |

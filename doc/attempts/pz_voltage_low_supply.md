@@ -41,8 +41,8 @@ full tracking overshoots and about half of it is enough.
 
 The core bias now makes the sink cascode's gate from a replica of M3 (8.5/0.5 um at M3's 1.36 uA/um) standing on
 fold_copy, a node that a divider of rppd (42 and 64 kOhm, switched off in power-down) holds at 0.6 of vdd, less
-the drop of a 22 uA bias leg across the divider. The fold node then sits at 0.29, 0.40 and 0.52 V at ss_cold, tt
-and ff_hot and at 0.39 V at ff_hot with 1.08 V. Part of the filter capacitor of the cascode gate returns to vdd,
+the drop of a 22 uA bias leg across the divider. The fold node then sits at 0.28, 0.40 and 0.51 V at ss_cold, tt
+and ff_hot and at 0.38 V at ff_hot with 1.08 V. Part of the filter capacitor of the cascode gate returns to vdd,
 so the fold node follows a ripple as well.
 
 Pulse testbench without mismatch (`signoff sim signoff/aarix.toml pulse --corner tt,ss_cold,ff_hot --samples 0`
@@ -56,10 +56,11 @@ on a copy of the tree with the change, which was then committed unchanged):
 | tt, 1.08 V | -5.5 | -3.8 |
 | ff_hot, 1.08 V (this row) | -14.6 | -5.5 |
 
-At the six crossings (`tools/crossings.sh pulse`) the voltage across Rpz spans -8.2 to +6.3 mV, against -14.6 to
-+6.3 mV before (doc/crossings.md). Fast, cold, fast passives and 1.08 V together, which no row or crossing of
-record covers, gives -11.0 mV against -9.0 mV before. ENC, gain, peaking time, INL, injection, stability and
-start-up stay within a few tenths of a percent at the three corners, the supply current rises by about 18 uA
+At the six crossings (`tools/crossings.sh` on 9291347) the voltage across Rpz spans -8.0 to +6.4 mV, against
+-14.6 to +6.3 mV before (doc/crossings.md). Fast, cold, fast passives and 1.08 V together, which no row or
+crossing of record covers, gives -10.7 mV against -9.0 mV before. ENC, gain, peaking time, INL, injection,
+stability and start-up stay within a few tenths of a percent at the three corners, the charge gain at the
+crossing ss_low_hot falls by 3% (7.32 to 7.10 mV/fC, against 6 at least), the supply current rises by about 18 uA
 in the divider, and the powered-down current at ff_hot by 2 nA. The supply rejection improved from about 4,000
 to about 1,000 e per mV, because M1's gate-drain overlap now sees only part of the ripple.
 
