@@ -202,9 +202,10 @@ in ``doc/crossings.md``.
        on vdd. No testbench had supply ripple.
      - risks use in a system
      - The detector returns to vdd, stated in the README. A psrr testbench prints electrons per mV of vdd
-       ripple at the worst frequency from 10 kHz to 10 MHz: about 4,000 e. The path that remains is M1's
-       gate-drain overlap to the ground-referred fold node. A cascode on M1's drain would cut it to about
-       900 e but changes the drawn core and M1's gate current, so it is not built.
+       ripple at the worst frequency from 10 kHz to 10 MHz. The path that remained was M1's gate-drain overlap
+       to the ground-referred fold node (about 4,000 e). Since R24 the fold node follows 0.6 of vdd, which gives
+       about 1,000 e. A cascode on M1's drain would cut it further but changes the drawn core, so it is not
+       built.
      - psrr stretch row (psrr testbench at every corner)
      - yes
    * - R21
@@ -221,7 +222,7 @@ in ``doc/crossings.md``.
      - The tail came mostly from the charge amplifier's feedback pole, which its finite loop gain against
        about 50 pF makes 20 to 28% slower than Rf Cf. Rpz is now 19 units in place of 25, and the shaper's
        input device (158/0.2 um) follows csa_out, so that a and b agree within 7 mV over the corners and
-       mismatch. Fast at 1.08 V and 85 C still gives -14.6 mV (pending).
+       mismatch. Fast at 1.08 V and 85 C gave -14.6 mV until the change of R24.
      - pz_voltage and pz_voltage_low_supply rows, pz_tail stretch row (pulse testbench, 10 mismatch samples
        a corner)
      - yes
@@ -232,3 +233,50 @@ in ``doc/crossings.md``.
        the model's behavioural chain, which carries the measured current of Rf against its voltage.
      - ``make records`` (``doc/records/recovery.md`` and ``doc/records/rate.md``, outside CI); no transistor run
      - yes (model only)
+
+Review of the core bias change
+------------------------------
+
+The change of R24 came after the first cut's review. It was read by a reviewer who had no part in it, with only
+the specification, the plan and a description of the change, and who ran stand-in decks of the core bias and the
+charge amplifier netlists at the corners and crossings (an ideal bias current and level shifters, an ideal
+CR-RC in place of the shaper). R25 and R26 are that reviewer's findings, checked against the project's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - R24
+     - At ff, 1.08 V and 85 C the voltage across Rpz read -14.6 mV against 10 mV. The fold node sat at a fixed
+       level above ground, so M1's gate-drain voltage fell from 0.53 to 0.32 V with the supply, and M1's gate
+       current through Rf moved csa_out 13.2 mV below the input.
+     - blocks pz_voltage_low_supply
+     - The sink cascode's gate comes from a replica of M3 standing on a node that a switched rppd divider holds
+       at 0.6 of vdd less a bias-current offset. The row reads -5.5 mV.
+     - pz_voltage_low_supply and pz_voltage rows (pulse testbench); doc/attempts/pz_voltage_low_supply.md
+     - yes
+   * - R25
+     - At ss, 1.08 V and 85 C the fold node falls by 120 to 145 mV to the edge of M2's saturation. In the
+       reviewer's stand-in the charge gain at 10 pF fell 3 to 8%, the gain change from 0 to 20 pF rose from 16%
+       to 22 to 27%, and ENC rose 1.4 to 3.8%. The project's crossing run gives a charge gain of 7.10 mV/fC
+       (7.32 before, limit 6), ENC 355.2 e (348.0 before, limit 450) and a gain change of 20.1% there.
+     - costs margin
+     - None built. A floor under the fold node that follows M2's saturation voltage, rather than a fraction of
+       vdd, is the fix that the reviewer suggested.
+     - ss_low_hot in ``tools/crossings.sh`` (doc/crossings.md, commit 9291347)
+     - outside CI
+   * - R26
+     - At ff and -20 C the fold node rises by about 0.12 V, and the reviewer's stand-in moved csa_out against
+       the input by -7.3 mV. The project's crossing run gives -8.0 mV across Rpz at ff, 1.32 V, -20 C with fast
+       passives (-1.0 mV before) and -10.7 mV at the same corner with 1.08 V (-9.0 mV before), which no row
+       covers.
+     - risks the 10 mV target of pz_voltage
+     - None built. The case at 1.08 V is on the pending list as unmet.
+     - ff_high_cold in ``tools/crossings.sh`` (doc/crossings.md, commit 9291347)
+     - outside CI
