@@ -65,64 +65,64 @@ between M1's gate and source and reaches the output at about 66,000 e for each m
 `doc/design_review.rst`, on the first cut).
 
 With the detector on vdd as stated, the psrr testbench (`benches/psrr.sp`, ac of 1 V on vdd, the charge gain from
-a 4 fC pulse in the same run) still gives about 4,000 e for each millivolt of ripple at the worst frequency, near
-600 to 850 kHz (figures in the results table). The path that remains is M1's gate-drain overlap, about 0.7 pF to
-the fold node, which is referred to ground: the ripple charge on it returns through Cf. A PMOS cascode on M1's drain
-with its gate referred to vdd cut it to about 900 e per mV in a probe deck, but it raises M1's gate current into
-the input and would change the drawn core, so it is not built. No change inside the shaper lowered the figure
-(`doc/failures.md`). The stretch target of 400 e per mV is therefore unmet.
+a 4 fC pulse in the same run) gives 920 to 1,050 e for each millivolt of ripple at the worst frequency, between 1.9
+and 4.7 MHz (figures in the results table). M1's gate-drain overlap, about 0.7 pF, goes to the fold node. With that
+node held above ground the ripple charge on the overlap returned through Cf and gave about 4,000 e per mV (run of
+efa07dc). The core bias now makes the fold node follow 0.6 of vdd (`doc/failures.md`), so the overlap sees 40% of
+the ripple. A PMOS cascode on M1's drain with its gate referred to vdd would remove the rest of that path, but it
+would change the drawn core, so it is not built. The stretch target of 400 e per mV is therefore unmet.
 
 ## Results
 
-From `make signoff` on commit efa07dc (`signoff run signoff/core.toml`, SIGNOFF PASS, then `signoff run
-signoff/aarix.toml`, SIGNOFF OPEN, 16 minutes on 8 cores), as `tools/results.py` writes them into
-doc/results.md. Every transistor row simulates the extracted core with every other block from its schematic.
-The sign-off labels these rows "on the schematic", and the run folders show the core taken from its extraction
-(their cells.spice reads "core, extracted by the project"). "Worst at" names the corner where the worst figure
-was read. The one open row, pz_voltage_low_supply, is on the pending list with its attempts.
+From `make signoff` on commit 27924c5 (`signoff run signoff/core.toml` and `signoff run signoff/aarix.toml`,
+both SIGNOFF PASS, 16.5 minutes on 8 cores), as `tools/results.py` writes them into doc/results.md. Every
+transistor row simulates the extracted core with every other block from its schematic. The sign-off labels these
+rows "on the schematic", and the run folders show the core taken from its extraction (their cells.spice reads
+"core, extracted by the project"). "Worst at" names the corner where the worst figure was read. Stretch rows
+that miss gate nothing and are on the pending list with their reasons.
 
 | Row | Limit | Least | Typical | Greatest | Unit | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| ENC at 10 pF, 250 ns peaking, from transistor .noise | at most 450 | 271.61 | 315.7 | 380.74 | e | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Peaking time before trim, from a transistor transient | at least 190, at most 320 | 206.84 | 243.18 | 284.49 | ns | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| INL from 0.5 to 16 fC against a best-fit line, share of full scale | at most 3 | 0.077612 | 0.077612 | 0.31193 | % | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Nominal 4 fC injection against a 4 fC current pulse at 10 pF, before trim | at most 15 | 2.9266 | 2.9266 | 12.702 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| 4 fC pulse 10 us after enable against its settled amplitude | at most 5 | 0.086094 | 0.13801 | 0.22199 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| Active power at typical, whole circuit with transistor-level sequencer, counter running | at most 1.5 | 1.2813 | 1.2813 | 1.2813 | mW | tt | extracted core, other blocks schematic | met on the schematic |
-| Supply current while powered down, clock running, transistor-level sequencer | at most 5 | 2.7742 | 3.0319 | 4.2468 | uA | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Model central-strip ENC against the transistor strip bench | at most 15 | 0.72254 | 0.72254 | 0.72254 | % | tt | model, against the extracted core | met on the schematic |
-| Charge gain of the whole circuit at typical | at least 6.8, at most 9.2 | 8.4379 | 8.4379 | 8.4379 | mV/fC | tt | extracted core, other blocks schematic | met on the schematic |
-| Charge gain of the whole circuit at every corner | at least 6, at most 10 | 7.9264 | 8.4379 | 8.4558 | mV/fC | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Charge gain over fixed-seed mismatch samples | at least 6, at most 10 | 8.413 |  | 8.4617 | mV/fC | tt sample 2 | extracted core, other blocks schematic | met on the schematic |
-| Charge amplifier loop phase margin, worst of 0, 10 and 20 pF | at least 55 | 77.596 | 82.621 | 90.209 | deg | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Shaper amplifier loop phase margin | at least 55 | 85.675 | 85.675 | 86.358 | deg | tt | extracted core, other blocks schematic | met on the schematic |
-| Bias start-up, worst of power-down release and supply ramp | at most 2 | 0.48505 | 0.50804 | 0.50804 | us | tt | extracted core, other blocks schematic | met on the schematic |
+| ENC at 10 pF, 250 ns peaking, from transistor .noise | at most 450 | 272.27 | 315.67 | 380.29 | e | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Peaking time before trim, from a transistor transient | at least 190, at most 320 | 206.85 | 243.16 | 284.75 | ns | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| INL from 0.5 to 16 fC against a best-fit line, share of full scale | at most 3 | 0.076295 | 0.076295 | 0.29745 | % | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Nominal 4 fC injection against a 4 fC current pulse at 10 pF, before trim | at most 15 | 2.9198 | 2.9198 | 12.694 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| 4 fC pulse 10 us after enable against its settled amplitude | at most 5 | 0.017507 | 0.15542 | 0.17595 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Active power at typical, whole circuit with transistor-level sequencer, counter running | at most 1.5 | 1.3055 | 1.3055 | 1.3055 | mW | tt | extracted core, other blocks schematic | met on the schematic |
+| Supply current while powered down, clock running, transistor-level sequencer | at most 5 | 2.7742 | 3.0319 | 4.2488 | uA | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Model central-strip ENC against the transistor strip bench | at most 15 | 0.73676 | 0.73676 | 0.73676 | % | tt | model, against the extracted core | met on the schematic |
+| Charge gain of the whole circuit at typical | at least 6.8, at most 9.2 | 8.4238 | 8.4238 | 8.4238 | mV/fC | tt | extracted core, other blocks schematic | met on the schematic |
+| Charge gain of the whole circuit at every corner | at least 6, at most 10 | 7.9037 | 8.4238 | 8.445 | mV/fC | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Charge gain over fixed-seed mismatch samples | at least 6, at most 10 | 8.3866 |  | 8.453 | mV/fC | tt sample 5 | extracted core, other blocks schematic | met on the schematic |
+| Charge amplifier loop phase margin, worst of 0, 10 and 20 pF | at least 55 | 77.681 | 82.684 | 90.058 | deg | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Shaper amplifier loop phase margin | at least 55 | 85.672 | 85.672 | 86.372 | deg | tt | extracted core, other blocks schematic | met on the schematic |
+| Bias start-up, worst of power-down release and supply ramp | at most 2 | 0.48489 | 0.50936 | 0.50936 | us | tt | extracted core, other blocks schematic | met on the schematic |
 | Self-checking sequencer bench failures | at most 0 | 0 | 0 | 0 |  | tt | RTL and gate-level netlist | met |
 | Unknown outputs after reset of the gate-level netlist in Icarus | at most 0 | 0 | 0 | 0 |  | tt | RTL and gate-level netlist | met |
 | Routing violations of the sequencer in the stock OpenROAD flow | at most 0 | 0 | 0 | 0 |  | tt | routed sequencer | met |
 | Worst setup slack at the slow corner with 5% derate | at least 0 | 23.167 | 23.167 | 23.167 | ns | tt | routed sequencer | met |
 | Worst hold slack at the fast corner with 5% derate | at least 0 | 0.133 | 0.133 | 0.133 | ns | tt | routed sequencer | met |
-| Signal-to-noise with 4 fC on the central strip, from transistors | at least 50 | 33.185 | 33.185 | 33.185 |  | tt | extracted core, other blocks schematic | missed on the schematic (stretch) |
-| ENC slope from 0 to 20 pF | at most 20 | 14.263 | 14.263 | 14.263 | e/pF | tt | extracted core, other blocks schematic | met on the schematic (stretch) |
-| 4 fC pulse 10 us after enable against its settled amplitude, with vddd 0.24 V below vdd | at most 5 | 0.10427 |  | 0.10427 | % | ff_hot vddd=1.08 | extracted core, other blocks schematic | met on the schematic |
-| 4 fC on the central strip 10 us after enable against its settled amplitude, after a long power-down | at most 5 | 0.025816 | 0.029927 | 0.2216 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| powered-down input level against the active one; a few mV above it, Rf saturates after wake-up on a strip | at least -30, at most 5 | -21.515 |  | -4.7179 | mV | ff_hot sample 2 | extracted core, other blocks schematic | met on the schematic |
-| powered-down input level against the active one, slow at 1.08 V and 85 C | at least -30, at most 5 | -7.3465 |  | -7.3465 | mV | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
-| powered-down input level against the active one, fast at 1.32 V and -20 C | at least -30, at most 5 | -19.587 |  | -19.587 | mV | ff_hot temp=-20 | extracted core, other blocks schematic | met on the schematic |
-| 4 fC on the central strip 10 us after enable against its settled amplitude, slow at 1.08 V and 85 C | at most 5 | 0.74732 |  | 0.74732 | % | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
+| Signal-to-noise with 4 fC on the central strip, from transistors | at least 50 | 33.186 | 33.186 | 33.186 |  | tt | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| ENC slope from 0 to 20 pF | at most 20 | 14.25 | 14.25 | 14.25 | e/pF | tt | extracted core, other blocks schematic | met on the schematic (stretch) |
+| 4 fC pulse 10 us after enable against its settled amplitude, with vddd 0.24 V below vdd | at most 5 | 0.00088583 |  | 0.00088583 | % | ff_hot vddd=1.08 | extracted core, other blocks schematic | met on the schematic |
+| 4 fC on the central strip 10 us after enable against its settled amplitude, after a long power-down | at most 5 | 0.0087954 | 0.0087954 | 0.12135 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| powered-down input level against the active one; a few mV above it, Rf saturates after wake-up on a strip | at least -30, at most 5 | -24.395 |  | -1.5726 | mV | ff_hot sample 9 | extracted core, other blocks schematic | met on the schematic |
+| powered-down input level against the active one, slow at 1.08 V and 85 C | at least -30, at most 5 | -9.7407 |  | -9.7407 | mV | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
+| powered-down input level against the active one, fast at 1.32 V and -20 C | at least -30, at most 5 | -17.594 |  | -17.594 | mV | ff_hot temp=-20 | extracted core, other blocks schematic | met on the schematic |
+| 4 fC on the central strip 10 us after enable against its settled amplitude, slow at 1.08 V and 85 C | at most 5 | 0.44231 |  | 0.44231 | % | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
 | always-on hold current within 2% of its final value after a supply ramp from 0 V | at most 2 | 0.217 | 0.333 | 1.015 | us | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| signal-to-noise with 4 fC on the central strip at every corner (stretch) | at least 50 | 28.79 | 33.185 | 38.262 |  | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
-| DC voltage across Rpz before the pulse, v(a) - v(b) | at least -10, at most 10 | -5.818 |  | 6.8715 | mV | ss_cold sample 3 | extracted core, other blocks schematic | met on the schematic |
-| DC voltage across Rpz before the pulse, fast at 1.08 V and 85 C | at least -10, at most 10 | -14.624 |  | -14.624 | mV | ff_hot vdd=1.08 vddd=1.08 | extracted core, other blocks schematic | missed on the schematic |
-| 4 fC pulse 2 us after the charge, share of its peak, either sign | at most 1 | 0.00093524 |  | 1.0661 | % | ss_cold sample 4 | extracted core, other blocks schematic | missed on the schematic (stretch) |
-| Fall of the charge gain from 0 to 20 pF, share of the gain at 0 pF | at most 5 | 12.516 | 13.726 | 18.478 | % | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
-| Neighbour strip's amplitude against the central strip's, 4 fC on the central strip | at most 8 | 11.994 | 12.672 | 14.718 | % | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
-| Output for each mV of vdd ripple, as charge at the input, worst frequency from 10 kHz to 10 MHz | at most 400 | 3904.8 | 4030.2 | 4030.2 | e/mV | tt | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| signal-to-noise with 4 fC on the central strip at every corner (stretch) | at least 50 | 28.79 | 33.186 | 38.315 |  | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| DC voltage across Rpz before the pulse, v(a) - v(b) | at least -10, at most 10 | -7.304 |  | 6.6565 | mV | tt sample 8 | extracted core, other blocks schematic | met on the schematic |
+| DC voltage across Rpz before the pulse, fast at 1.08 V and 85 C | at least -10, at most 10 | -5.5304 |  | -5.5304 | mV | ff_hot vdd=1.08 vddd=1.08 | extracted core, other blocks schematic | met on the schematic |
+| 4 fC pulse 2 us after the charge, share of its peak, either sign | at most 1 | 0.029658 |  | 0.98976 | % | ss_cold sample 1 | extracted core, other blocks schematic | met on the schematic (stretch) |
+| Fall of the charge gain from 0 to 20 pF, share of the gain at 0 pF | at most 5 | 13.077 | 13.698 | 18.379 | % | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Neighbour strip's amplitude against the central strip's, 4 fC on the central strip | at most 8 | 12.232 | 12.658 | 14.679 | % | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Output for each mV of vdd ripple, as charge at the input, worst frequency from 10 kHz to 10 MHz | at most 400 | 923.75 | 969.9 | 1050.6 | e/mV | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
 | Self-checking sequencer bench failures on the gate-level netlist | at most 0 | 0 | 0 | 0 |  | tt | RTL and gate-level netlist | met |
-| Series noise resistance R_N of the amplifier model, from the ENC slope and the peaking time | at most 168 | 82.943 | 82.943 | 82.943 | Ohm | tt | model, against the extracted core | met on the schematic |
-| ENC at 0 pF of the model's line alpha + beta*Cd | at most 250 | 190.22 | 190.22 | 190.22 | e | tt | model, against the extracted core | met on the schematic |
-| Charge gain predicted from the block values against the transistor transient at 10 pF | at most 15 | 5.6498 | 5.6498 | 5.6498 | % | tt | model, against the extracted core | met on the schematic |
-| Peaking time predicted from the block values against the transistor transient at 10 pF | at most 8 | 0.38964 | 0.38964 | 0.38964 | % | tt | model, against the extracted core | met on the schematic |
+| Series noise resistance R_N of the amplifier model, from the ENC slope and the peaking time | at most 168 | 82.782 | 82.782 | 82.782 | Ohm | tt | model, against the extracted core | met on the schematic |
+| ENC at 0 pF of the model's line alpha + beta*Cd | at most 250 | 190.33 | 190.33 | 190.33 | e | tt | model, against the extracted core | met on the schematic |
+| Charge gain predicted from the block values against the transistor transient at 10 pF | at most 15 | 5.6645 | 5.6645 | 5.6645 | % | tt | model, against the extracted core | met on the schematic |
+| Peaking time predicted from the block values against the transistor transient at 10 pF | at most 8 | 0.45313 | 0.45313 | 0.45313 | % | tt | model, against the extracted core | met on the schematic |
 
 | Row of `signoff/core.toml` (the drawn core alone) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -3,13 +3,12 @@
 Aarix is one readout channel for a silicon microstrip detector, built in IHP SG13G2 and run from 1.2 V. A
 charge amplifier with one wide PMOS input integrates the strip charge on a 176 fF MIM capacitor, a
 pole-zero-cancelled CR-RC shaper turns the step into a pulse that peaks near 250 ns, and an NMOS source follower
-drives the 200 fF input of a discriminator. The noise is 316 e rms at 10 pF and 27 C, and at most 381 e at any
+drives the 200 fF input of a discriminator. The noise is 316 e rms at 10 pF and 27 C, and at most 380 e at any
 corner. A small sequencer powers the channel up on the chip's power-pulse enable, and a charge-injection switch lets
 a tester check the channel without a detector.
 
-Every figure in this datasheet comes from one sign-off run, `make signoff` on commit efa07dc (`signoff run
-signoff/core.toml`, SIGNOFF PASS, then `signoff run signoff/aarix.toml`, SIGNOFF OPEN with one own row open),
-unless it names another. The curves are drawn from that run's folders by `tools/plots.py`, and
+Every figure in this datasheet comes from one sign-off run, `make signoff` on commit 27924c5 (`signoff run
+signoff/core.toml` and `signoff run signoff/aarix.toml`, both SIGNOFF PASS), unless it names another. The curves are drawn from that run's folders by `tools/plots.py`, and
 [doc/results.md](results.md) lists every row of the run.
 
 ## Block diagram
@@ -28,8 +27,8 @@ unless it names another. The curves are drawn from that run's folders by `tools/
 
 The input device M1 (2000/0.35 um, about 750 uA) has its source on vdd, and a replica at 1/16 of its current sets
 the level at which the shaper's input runs, so that Rpz sees the same voltages as Rf. While the channel is powered
-down, an always-on reference of about 1.9 uA holds the input a few millivolts below its active level, so the strip
-does not have to be recharged through Rf at wake-up.
+down, an always-on reference of about 1.9 uA holds the input 2 to 25 mV below its active level, so the strip does
+not have to be recharged through Rf at wake-up.
 
 ## Ports
 
@@ -85,8 +84,8 @@ The first edge is the first rising edge of clk after enable rises. inject follow
 
 The curve shows out from enable on, with 4 fC at 10 us and 25 us. While powered down, out sits near vdd. It
 falls once the bias starts, swings while the input and the shaper find their levels in the settle phase, and
-rests at its baseline from about 3 us on. 10 us after enable the pulse is within 0.09 to 0.22% of its settled
-amplitude over the corners (limit 5%), and within 0.75% on the nine-strip network after a long power-down at ss,
+rests at its baseline from about 3 us on. 10 us after enable the pulse is within 0.02 to 0.18% of its settled
+amplitude over the corners (limit 5%), and within 0.44% on the nine-strip network after a long power-down at ss,
 1.08 V and 85 C.
 
 ## Results
@@ -99,21 +98,21 @@ generated from the same run.
 
 | Figure | Limit | ss_cold | tt | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| ENC at 10 pF, 250 ns, transistor .noise | at most 450 | 271.6 | 315.7 | 380.7 | e rms | extracted core |
-| Peaking time before trim | 190 to 320 | 284.5 | 243.2 | 206.8 | ns | extracted core |
-| INL, 0.5 to 16 fC, share of full scale | at most 3 | 0.08 | 0.08 | 0.31 | % | extracted core |
-| Charge gain of the whole circuit (wake testbench) | 6 to 10 (6.8 to 9.2 at tt) | 7.93 | 8.44 | 8.46 | mV/fC | extracted core |
+| ENC at 10 pF, 250 ns, transistor .noise | at most 450 | 272.3 | 315.7 | 380.3 | e rms | extracted core |
+| Peaking time before trim | 190 to 320 | 284.7 | 243.2 | 206.8 | ns | extracted core |
+| INL, 0.5 to 16 fC, share of full scale | at most 3 | 0.08 | 0.08 | 0.30 | % | extracted core |
+| Charge gain of the whole circuit (wake testbench) | 6 to 10 (6.8 to 9.2 at tt) | 7.90 | 8.42 | 8.44 | mV/fC | extracted core |
 | Injection of 4 fC against a 4 fC current pulse | at most 15 | 12.7 | 2.9 | 6.0 | % | extracted core |
-| Pulse 10 us after enable against its settled amplitude | at most 5 | 0.22 | 0.14 | 0.09 | % | extracted core |
-| Active power, counter running | at most 1.5 at tt | | 1.281 | | mW | extracted core |
+| Pulse 10 us after enable against its settled amplitude | at most 5 | 0.18 | 0.16 | 0.02 | % | extracted core |
+| Active power, counter running | at most 1.5 at tt | 1.139 | 1.306 | 1.462 | mW | extracted core |
 | Supply current while powered down, clock running | at most 5 | 2.77 | 3.03 | 4.25 | uA | extracted core |
-| Charge amplifier phase margin, worst of 0, 10 and 20 pF | at least 55 | 90.2 | 82.6 | 77.6 | degrees | extracted core |
-| Bias start-up | at most 2 | 0.50 | 0.51 | 0.49 | us | schematic |
-| Model central-strip ENC against transistors | at most 15 at tt | | 0.72 | | % | model and extracted core |
-| ENC slope, 0 to 20 pF (stretch) | at most 20 at tt | | 14.3 | | e/pF | extracted core |
+| Charge amplifier phase margin, worst of 0, 10 and 20 pF | at least 55 | 90.1 | 82.7 | 77.7 | degrees | extracted core |
+| Bias start-up | at most 2 | 0.50 | 0.51 | 0.48 | us | schematic |
+| Model central-strip ENC against transistors | at most 15 at tt | | 0.74 | | % | model and extracted core |
+| ENC slope, 0 to 20 pF (stretch) | at most 20 at tt | 11.7 | 14.2 | 17.4 | e/pF | extracted core |
 | Signal-to-noise, 4 fC on the central strip (stretch) | at least 50 at tt | 38.3 | 33.2 | 28.8 | | extracted core |
 
-Over ten fixed-seed mismatch samples at tt the charge gain stays within 8.41 to 8.46 mV/fC. The sequencer's
+Over ten fixed-seed mismatch samples at tt the charge gain stays within 8.39 to 8.45 mV/fC. The sequencer's
 testbench and reset test found no failure and no unknown, and in the stock OpenROAD flow it routes with no
 violation, with 23.2 ns of setup slack at the slow corner and 0.13 ns of hold slack at the fast one
 (`doc/flow.md`).
@@ -133,13 +132,13 @@ transistor channels on the same network. `doc/model.md` gives the equations and 
 
 | Model parameter at tt | Model | Transistors |
 |---|---|---|
-| alpha (ENC at 0 pF) | 190.2 e | |
-| beta (slope) | 14.26 e/pF | |
+| alpha (ENC at 0 pF) | 190.3 e | |
+| beta (slope) | 14.25 e/pF | |
 | Cin = alpha/beta - Cf | 13.2 pF | |
-| R_N = 2 beta^2 tau / (e^2 k T) | 82.9 Ohm | |
-| Central-strip ENC, 4 fC at the centre of strip 5 | 746.9 e | 752.3 e (0.72% apart) |
-| Charge gain at 10 pF | 8.91 mV/fC | 8.44 mV/fC |
-| Peaking time at 10 pF | 244.1 ns | 243.2 ns |
+| R_N = 2 beta^2 tau / (e^2 k T) | 82.8 Ohm | |
+| Central-strip ENC, 4 fC at the centre of strip 5 | 746.8 e | 752.3 e (0.74% apart) |
+| Charge gain at 10 pF | 8.90 mV/fC | 8.43 mV/fC |
+| Peaking time at 10 pF | 244.3 ns | 243.2 ns |
 | Leakage (10 nA) and bias resistor (10 MOhm) terms | 167.4 e and 120.4 e | |
 
 The central-strip ENC is about twice the ENC at 10 pF, because only part of the charge crosses the coupling
@@ -153,20 +152,22 @@ On the model's line, ENC reaches 618 e at 30 pF, against 642 e from transistor .
 
 ![INL residuals](plots/inl.png)
 
-The charge gain at out is 8.44 mV/fC at tt and 7.90 to 8.51 mV/fC over the corners, with the peaking
-time between 207 and 284 ns (slow passives make it longest). A 16 fC pulse stays linear within 0.31% of
-full scale. With Rpz set for the charge amplifier's real feedback pole, a 4 fC pulse is back within 0.006% of its
-peak 2 us after the charge at tt, and within 0.73% at ss_cold, where the passives are slowest.
+The charge gain at out is 8.43 mV/fC at tt and 7.88 to 8.51 mV/fC over the corners, with the peaking
+time between 207 and 285 ns (slow passives make it longest). A 16 fC pulse stays linear within 0.30% of
+full scale. With Rpz set for the charge amplifier's real feedback pole, a 4 fC pulse is back within 0.02% of its
+peak 2 us after the charge at tt and within 0.72% at ss_cold, where the passives are slowest, and within 0.99%
+over the mismatch samples of all three corners.
 
 ## Supply rejection
 
 ![supply rejection](plots/psrr.png)
 
-With the detector returned to vdd, a ripple on vdd appears at out as 3,900 to 4,030 electrons at the
-input for each millivolt, worst near 700 kHz, where the shaper passes most. The path that remains is M1's
-gate-drain overlap to the folding node, which is referred to ground, so the ripple charge on it returns through
-Cf. A cascode on M1's drain referred to vdd cut it to about 900 e per mV in a probe deck, but it changes the
-drawn core and is not built, so the stretch target of 400 e per mV is not met. Below 10 kHz the figure settles near 650 e per mV.
+With the detector returned to vdd, a ripple on vdd appears at out as 920 to 1,050 electrons at the input for
+each millivolt, worst between 1.9 and 4.7 MHz, and about 700 e per mV below 100 kHz. M1's gate-drain overlap
+(about 0.7 pF) goes to the fold node, and the core bias lets that node follow 0.6 of vdd, so the overlap sees
+only part of the ripple. Before that, with the fold node held to ground, the figure was about 4,000 e per mV
+(run of efa07dc). The stretch target of 400 e per mV is not met. A cascode on M1's drain referred to vdd would
+remove the rest of that path, but it changes the drawn core and is not built.
 
 ## Recovery after large pulses and rate
 
@@ -194,16 +195,16 @@ core's bias legs and filters, the shaper and the sequencer are simulated from th
 
 ## Unmet figures
 
-Every binding row of the specification is met in the run named above. The figures below are not, and each is on
-the pending list with its reason.
+Every binding row of the specification and every own row is met in the run named above. The figures below are
+not, and each is on the pending list with its reason.
 
 | Figure | Target | Reached | Why |
 |---|---|---|---|
-| Voltage across Rpz, fast at 1.08 V and 85 C (own row) | within 10 mV | -14.6 mV | M1's gate current through Rf moves csa_out with the supply at the fast and hot corner, and nothing at node b follows it (`doc/attempts/pz_voltage_low_supply.md`) |
 | Signal-to-noise on the central strip (stretch) | at least 50 | 33.2 at tt, 28.8 at ff_hot | the detector alone limits it to about 55 through charge division and the metal line's noise |
-| Gain change from 0 to 20 pF (own stretch row) | at most 5% | 12.5 to 18.5% | csa_out drives Rs and C1 directly, and no buffer is built |
-| Neighbour strip against the central one (own stretch row) | at most 8% | 12.0 to 14.7% | the same cause as the gain change |
-| Supply rejection (own stretch row) | at most 400 e/mV | 3,900 to 4,030 e/mV | M1's gate-drain overlap to the ground-referred folding node |
-| Tail 2 us after a 4 fC pulse (own stretch row) | at most 1% | 1.07% at ss_cold over mismatch, and 1.49% at ss, 1.08 V and 85 C (`doc/crossings.md`, commit 606492f) | the slow passives put the peaking time near 300 ns, and the pulse decays that slowly of itself |
+| Gain change from 0 to 20 pF (own stretch row) | at most 5% | 13.1 to 18.4% | csa_out drives Rs and C1 directly, and no buffer is built |
+| Neighbour strip against the central one (own stretch row) | at most 8% | 12.2 to 14.7% | the same cause as the gain change |
+| Supply rejection (own stretch row) | at most 400 e/mV | 920 to 1,050 e/mV | M1's gate-drain overlap still sees 40% of the ripple, and the output's baseline follows vdd through b |
+| Tail 2 us after a 4 fC pulse at two crossings (own stretch target) | at most 1% | 1.64% at ss, 1.08 V, 85 C and 1.06% at ff, 1.32 V, 85 C with slow passives (`doc/crossings.md`, commit 9291347) | the slow passives put the peaking time near 300 ns, and the pulse decays that slowly of itself |
+| Voltage across Rpz at ff, 1.08 V, -20 C with fast passives (own target, no row) | within 10 mV | -10.7 mV (`doc/crossings.md`, commit 9291347) | the fold node sits about 0.1 V higher there than at 85 C, so M1's gate current is smaller than the core bias expects |
 
 The recovery and rate figures come from the model alone, and the noise of a clocked circuit is not simulated.
