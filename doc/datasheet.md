@@ -144,7 +144,8 @@ transistor channels on the same network. `doc/model.md` gives the equations and 
 The central-strip ENC is about twice the ENC at 10 pF, because only part of the charge crosses the coupling
 capacitors to the strip's end and the 30 Ohm/cm metal line adds series noise of its own. The signal-to-noise
 ratio on the strip is 33.2 at tt, against the stretch target of 50. The detector alone limits it to about 55.
-On the model's line, ENC reaches 618 e at 30 pF, against 642 e from transistor .noise (`doc/records/enc.md`).
+On the model's line, ENC reaches 618 e at 30 pF, against 641 e from transistor .noise (`make records` on
+commit e32e8c0, `doc/records/enc.md`).
 
 ## Pulse shape and linearity
 
@@ -174,7 +175,8 @@ remove the rest of that path, but it changes the drawn core and is not built.
 The feedback device Rf is a triode PMOS that carries at most about 1.2 nA (1.16 nA at tt). A large pulse
 therefore leaves csa_out as a ramp, and the pole-zero cancellation does not hold meanwhile. Both figures below
 come from the model's behavioural chain at tt, which carries the measured current of Rf and Rpz against their
-voltage (`make records`, `doc/records/rate.md` and `doc/records/recovery.md`). No transistor run checks them.
+voltage (`make records` on commit e32e8c0, `doc/records/rate.md` and `doc/records/recovery.md`). No transistor
+run checks them.
 
 | Figure at tt, 10 pF | Value | Criterion |
 |---|---|---|

@@ -119,10 +119,11 @@ inverting amplifier with R2 and C2, followed by the follower's gain. A large pul
 as a ramp, and a fast train shifts its level until the mean current through Rf matches the charge. No transistor
 run checks the rate and recovery records yet.
 
-The records of `make records` on commit 2f89fb5 (3 min 55 s on one core, the model testbench included) give:
+The records of `make records` on commit e32e8c0, after the core bias change of the design review's R24 (about
+4 minutes on one core, the model testbench included), give:
 
 | Record | Result |
 |---|---|
-| ENC at 30 pF | 618 e on the model line against 642 e from transistor .noise (the line is 5.4% high at 10 pF) |
+| ENC at 30 pF | 618 e on the model line against 641 e from transistor .noise (the line is 5.4% high at 10 pF) |
 | Highest steady rate at 4 fC | 253 kHz, a mean current of 1.0 nA against Rf's 1.16 nA saturation; above it csa_out walks away |
 | Recovery after 16 fC | a 4 fC pulse is within 5% from 2 us on, while csa_out ramps back over 31 us |
