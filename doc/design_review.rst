@@ -6,7 +6,7 @@ specification and the plan. Each finding below came with a concrete failing case
 finding, and no limit of the specification was eased. A second reading of the revised plan added the cases S1 to S3.
 
 The last columns name the testbench or run that covers each finding and whether it runs. "yes" means that the
-testbench is in this tree and ran in ``make signoff`` on commit efa07dc (``signoff run`` of both configurations,
+testbench is in this tree and ran in ``make signoff`` on commit 27924c5 (``signoff run`` of both configurations,
 at the three corners where the row asks for them), whose figures are in ``doc/results.md``. R23 is covered by the
 model's records, which ``make records`` writes outside CI.
 

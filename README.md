@@ -274,23 +274,25 @@ that failed is on the pending list.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 3ae27b6 took 573 s in all (9.6 min) on 8 cores, with an empty HOME, and
-ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/aarix.toml. Each time below is the wall time
-of one ngspice run in that sign-off (from the run folder's deck to its log), under the load of the other runs.
-The same script on clean clones of cd38125 (input_hold sampled at all three corners), 4629482 and f79fdfc took
-577 s, 541 s and 532 s, with the same verdicts.
+`.ci/run` on a clean clone of commit fabe87e took 872 s in all (14.5 min) on 8 cores, with an empty HOME, and
+ended SIGNOFF PASS for both signoff/core.toml and signoff/aarix.toml. The aarix configuration's testbenches took
+678 s and its three faults 134 s. Each time below is the wall time of one run in that sign-off (from the run
+folder's deck or command line to its log), under the load of the other runs.
 
 | Testbench | tt | ss_cold | ff_hot | Other runs |
 |---|---|---|---|---|
-| bias | 10 s | 9 s | 10 s | - |
-| enc | 23 s | 21 s | 21 s | - |
-| hold | - | - | - | 10 samples at tt of 1 to 3 s each, ss_cold at 85 C 2 s, ff_hot at -20 C 2 s |
-| inject | 9 s | 11 s | 9 s | - |
-| inl | 40 s | 37 s | 42 s | - |
-| power | 464 s | 462 s | 478 s | - |
-| psrr | 5 s | 5 s | 5 s | - |
-| pulse | 8 s | 6 s | 7 s | 30 mismatch samples of 4 to 8 s, ff_hot at 1.08 V 4 s |
-| stability | 21 s | 18 s | 23 s | - |
-| strip | 83 s | 69 s | 112 s | - |
-| wake | 141 s | 142 s | 148 s | ff_hot with vddd at 1.08 V 131 s |
-| wake_strip | 196 s | 198 s | 197 s | ss_cold at 85 C 183 s |
+| bias | 12 s | 17 s | 14 s | - |
+| enc | 23 s | 19 s | 24 s | - |
+| flow | 62 s | - | - | no corners |
+| hold | - | - | - | 30 samples of 2 to 4 s, ss_cold at 85 C 2 s, ff_hot at -20 C 2 s |
+| inject | 10 s | 8 s | 8 s | - |
+| inl | 37 s | 35 s | 39 s | - |
+| logic | 11 s | - | - | no corners |
+| model | 146 s | - | - | - |
+| power | 622 s | 597 s | 638 s | - |
+| psrr | 7 s | 6 s | 7 s | - |
+| pulse | 9 s | 7 s | 5 s | 30 mismatch samples of 5 to 8 s, ff_hot at 1.08 V 5 s |
+| stability | 27 s | 29 s | 33 s | - |
+| strip | 114 s | 103 s | 109 s | - |
+| wake | 170 s | 170 s | 178 s | ff_hot with vddd at 1.08 V 168 s |
+| wake_strip | 266 s | 262 s | 256 s | ss_cold at 85 C 251 s |
