@@ -37,7 +37,7 @@ enable check.
 
 ## Corners
 
-The flow loads both Liberty corners of the kit in one session (CORNERS = slow fast) and repairs setup and hold at
+The flow loads both Liberty corners of the kit in one OpenROAD run (CORNERS = slow fast) and repairs setup and hold at
 both. Setup is read at the slow corner and hold at the fast one.
 
 | Corner | Liberty |
