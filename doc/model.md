@@ -91,8 +91,8 @@ Our own rows hold the model to the design at tt:
 | model_peaking | peaking_error_pct | at most 8% | the plan gives the charge amplifier's rise about 20 ns of 255 ns |
 
 The planted fault `tests/faults/core_bias_reference_width.patch` draws the core bias's reference diode four times
-too wide. The supply current falls from 1.03 to 0.36 mA, beta rises to 23.1 e/pF and R_N to 258 Ohm, so
-model_series_resistance fails. The model still agrees with the transistors there (905 against 901 e).
+too wide. In runs on commit 862a0e2 the supply current fell from 1.03 to 0.36 mA, beta rose to 23.1 e/pF and R_N
+to 258 Ohm, so model_series_resistance fails. The model still agrees with the transistors there (905 against 901 e).
 
 An earlier version gave the strip model's amplifier the fitted pole as well. It put the central strip at 662 e
 (12% below the transistors), because the input then turns resistive above the pole and more charge goes to the
