@@ -277,7 +277,9 @@ that failed is on the pending list.
 `.ci/run` on a clean clone of commit fabe87e took 872 s in all (14.5 min) on 8 cores, with an empty HOME, and
 ended SIGNOFF PASS for both signoff/core.toml and signoff/aarix.toml. The aarix configuration's testbenches took
 678 s and its three faults 134 s. Each time below is the wall time of one run in that sign-off (from the run
-folder's deck or command line to its log), under the load of the other runs.
+folder's deck or command line to its log), under the load of the other runs. The same script on a clean clone of
+f53ceca, which differs only in the wording of three documents, took 917 s with the same verdicts (testbenches
+723 s, faults 134 s).
 
 | Testbench | tt | ss_cold | ff_hot | Other runs |
 |---|---|---|---|---|
