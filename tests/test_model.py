@@ -17,7 +17,8 @@ K = 1.380649e-23
 #   beta = 17 e/pF = 17 * 1.602e-19 C / 1e-12 F = 2.7237e-6 C/F, so beta^2 = 7.4186e-12
 #   2 beta^2 tau = 2 * 7.4186e-12 * 500e-9 = 7.4186e-18
 #   e^2 k T at 300 K = 7.38906 * 1.380649e-23 * 300 = 3.0605e-20
-#   R_N = 7.4186e-18 / 3.0605e-20 = 242.4 Ohm, the "near 240 Ohm" of the paper
+#   R_N = 7.4186e-18 / 3.0605e-20 = 242.4 Ohm, the "near 240 Ohm" that the specification gives. The source
+#   paper states alpha, beta and tau for TRIPLEX (Figure 5) and equation (11), but no figure for R_N.
 #   Cin = 283 / 17 - Cf = 16.647 pF - Cf, 15.647 pF with Cf of 1 pF
 
 def test_triplex_series_resistance():
