@@ -59,9 +59,11 @@ not have to be recharged through Rf at wake-up.
 | Load at out | 200 fF |
 | Clock | 40 MHz |
 
-The source of M1 is vdd, so the detector must return to vdd. With the detector on ground, vdd ripple appears
-between M1's gate and source and reaches the output at about 66,000 e for each millivolt (a run on the first cut of the channel, design
-review R20).
+The source of M1 is vdd, so the detector must return to vdd. With the detector on ground, the ripple sits across
+the detector capacitance and the charge amplifier takes Cd times the ripple as signal, 62,400 e for each millivolt
+at 10 pF. The psrr testbench with the detector on ground reads 85,400 e per mV at 708 kHz at tt (a scratch copy of
+`benches/psrr.sp` with the detector on ground, commit 2a64046), since the shaper's response to a sine at its worst
+frequency lies above its peak response to a step.
 
 ## Power-up sequence
 
