@@ -1,7 +1,7 @@
 #!/bin/bash
 # Shortest testbenches at the crossings of the specification's ranges, outside the sign-off.
 # The corners go into a scratch configuration under build/ that includes the project's own, so the locked
-# limits file is never touched. Usage: tools/crossings.sh [BENCH ...]
+# limits file is never touched. Usage: [CROSSINGS=name,name] tools/crossings.sh [BENCH ...]
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/crossings
@@ -35,5 +35,6 @@ CORNER
   corner ff_high_cold ff 1.32 -20 bcs
 } > "$out/crossings.toml"
 
-signoff sim "$out/crossings.toml" "${benches[@]}" --samples 0 -j "${JOBS:-4}" --out "$out/run" \
-  --corner ss_high_cold,ff_low_hot,ff_hot_slow_passives,ss_cold_fast_passives,ss_low_hot,ff_high_cold
+# the long testbenches run at the two crossings of record only, e.g. CROSSINGS=ss_low_hot,ff_high_cold
+crossings=${CROSSINGS:-ss_high_cold,ff_low_hot,ff_hot_slow_passives,ss_cold_fast_passives,ss_low_hot,ff_high_cold}
+signoff sim "$out/crossings.toml" "${benches[@]}" --samples 0 -j "${JOBS:-4}" --out "$out/run" --corner "$crossings"
