@@ -227,6 +227,47 @@ def test_two_feedback_capacitors_fail():
         model.find_device(model.subcircuit(text, "core"), "cap_cmim", ["in", "fb"])
 
 
+STACK = """* cells
+.subckt core in csa_out fb vgf vdd vss
+XM1 fold in vdd vdd sg13_lv_pmos w=2000u l=0.35u
+XM7 fb vgf n3 vdd sg13_lv_pmos w=1u l=2u
+XM4 n1 vgf in vdd sg13_lv_pmos w=1u l=2.5u
+XM9 n1 en fb vdd sg13_lv_pmos w=1u l=0.13u
+XM5 n3 vgf n1 vdd sg13_lv_pmos w=1u l=3u
+.ends core
+"""
+
+
+def test_stack_is_followed_from_start_to_end_in_any_line_order():
+    chain = model.find_stack(model.subcircuit(STACK, "core"), "sg13_lv_pmos", "in", "fb", "vgf")
+    assert [parameters["l"] for _, parameters in chain] == ["2.5u", "3u", "2u"]
+    assert [nodes[0] for nodes, _ in chain] == ["in", "n1", "n3"]
+    assert [nodes[2] for nodes, _ in chain] == ["n1", "n3", "fb"]
+    backwards = model.find_stack(model.subcircuit(STACK, "core"), "sg13_lv_pmos", "fb", "in", "vgf")
+    assert [parameters["l"] for _, parameters in backwards] == ["2u", "3u", "2.5u"]
+
+
+def test_single_feedback_device_is_a_stack_of_one():
+    chain = model.find_stack(model.subcircuit(NETLIST, "core"), "sg13_lv_pmos", "in", "fb", "vgf")
+    assert len(chain) == 1 and chain[0][1]["as"] == "0.34p"
+
+
+def test_stack_lines_chain_their_inner_nodes():
+    chain = model.find_stack(model.subcircuit(STACK, "core"), "sg13_lv_pmos", "in", "fb", "vgf")
+    lines = model.stack_lines("rf", chain, "rf_source", "rf_drain", "gate")
+    assert [line.split()[1:4] for line in lines] == [["rf_source", "gate", "rf_1"], ["rf_1", "gate", "rf_2"],
+                                                    ["rf_2", "gate", "rf_drain"]]
+
+
+def test_broken_or_forked_stack_fails():
+    broken = STACK.replace("XM5 n3 vgf n1", "XM5 n3 vgf n2")
+    with pytest.raises(model.ModelError):
+        model.find_stack(model.subcircuit(broken, "core"), "sg13_lv_pmos", "in", "fb", "vgf")
+    forked = STACK.replace(".ends core", "XM6 n1 vgf n8 vdd sg13_lv_pmos w=1u l=2u\n.ends core")
+    with pytest.raises(model.ModelError):
+        model.find_stack(model.subcircuit(forked, "core"), "sg13_lv_pmos", "in", "fb", "vgf")
+
+
 def test_missing_or_doubled_subcircuit_fails():
     with pytest.raises(model.ModelError):
         model.subcircuit(NETLIST, "shaper")

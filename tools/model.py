@@ -260,6 +260,39 @@ def find_device(lines, model, nodes, gate=None):
     return matches[0]
 
 
+def find_stack(lines, model, start, end, gate):
+    """The instances of `model` with gate `gate` that chain from node `start` to node `end`, in order, as
+    (nodes, parameters) with nodes running from start to end. A single device is a chain of one."""
+    devices = []
+    for line in lines:
+        if not line.lower().startswith("x"):
+            continue
+        found, kind, parameters = split_instance(line)
+        if kind == model and len(found) >= 4 and found[1] == gate:
+            devices.append((found, parameters))
+    chain, node, used = [], start, set()
+    while node != end:
+        steps = [k for k, (found, _) in enumerate(devices) if k not in used and node in (found[0], found[2])]
+        if len(steps) != 1:
+            raise ModelError(f"expected one {model} on {gate} at node {node} of the chain from {start} to {end}, "
+                             f"found {len(steps)}")
+        found, parameters = devices[steps[0]]
+        used.add(steps[0])
+        far = found[2] if found[0] == node else found[0]
+        chain.append(([node, found[1], far, *found[3:]], parameters))
+        node = far
+        if len(chain) > len(devices):
+            raise ModelError(f"the chain from {start} to {end} does not end")
+    return chain
+
+
+def stack_lines(prefix, chain, first, last, gate):
+    """Instance lines of a chain of devices between nodes first and last, with inner nodes prefix_1, prefix_2 ..."""
+    nodes = [first] + [f"{prefix}_{k}" for k in range(1, len(chain))] + [last]
+    return [instance_line(f"x{prefix}{k}", [nodes[k], gate, nodes[k + 1], found[3]], "sg13_lv_pmos", parameters)
+            for k, (found, parameters) in enumerate(chain)]
+
+
 def instance_line(name, nodes, model, parameters):
     return " ".join([name] + list(nodes) + [model] + [f"{key}={value}" for key, value in parameters.items()])
 
@@ -438,12 +471,12 @@ def blocks_deck(setup, levels):
     core = subcircuit(setup.netlist_text, "core")
     shaper = subcircuit(setup.netlist_text, "shaper")
     _, _, cf = find_device(core, "cap_cmim", ["in", "fb"])
-    _, _, rf = find_device(core, "sg13_lv_pmos", ["in", "fb"], gate="vgf")
+    rf = find_stack(core, "sg13_lv_pmos", "in", "fb", "vgf")
     c1 = instance(shaper, "XC1")[2]
     c2 = instance(shaper, "XC2")[2]
     rs = instance(shaper, "XRs")[2]
     r2 = instance(shaper, "XR2")[2]
-    rpz = instance(shaper, "XMpz")[2]
+    rpz = find_stack(shaper, "sg13_lv_pmos", "a", "pz_switch", "vgf")
     vin, vgf, va = levels["level_in"], levels["level_vgf"], levels["level_a"]
     lines = [setup.top("Aarix model: passives and feedback devices", channel=False),
              f"vcf cf_top 0 dc {levels['level_in']:.6g} ac 1",
@@ -462,10 +495,10 @@ def blocks_deck(setup, levels):
              f"vgate gate 0 {vgf:.6g}",
              f"vrf_source rf_source 0 {vin:.6g}",
              f"vrf_drain rf_drain 0 {vin:.6g}",
-             instance_line("xrf", ["rf_drain", "gate", "rf_source", "vdd"], "sg13_lv_pmos", rf),
+             *stack_lines("rf", rf, "rf_source", "rf_drain", "gate"),
              f"vpz_source pz_source 0 {va:.6g}",
              f"vpz_drain pz_drain 0 {va:.6g}",
-             instance_line("xpz", ["pz_drain", "gate", "pz_source", "vdd"], "sg13_lv_pmos", rpz),
+             *stack_lines("pz", rpz, "pz_source", "pz_drain", "gate"),
              "", ".control",
              "ac lin 1 1meg 1meg"]
     for name in ("cf", "c1", "c2"):
