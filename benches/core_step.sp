@@ -24,9 +24,9 @@ rcal vcal_drive vcal 1k
 
 * bias and gate levels as in the channel, feedback closed on csa_out
 xbias vrep vgf ib_core ib_shaper ib_hold bias_en vdd vddd 0 bias
-xcore_bias ib_core bias_en settle inject nbias_f ncas_f pbias_f pcas_f en_hv en_hv_b settle_hv_b inject_b
+xcore_bias ib_core bias_en settle inject nbias_f ncas_f pbias_f en_hv en_hv_b settle_hv_b inject_b
 + vdd vddd 0 core_bias
-xcore in csa_out csa_out vcal vrep vgf nbias_f ncas_f pbias_f pcas_f ib_hold en_hv en_hv_b settle settle_hv_b
+xcore in csa_out csa_out vcal vrep vgf nbias_f ncas_f pbias_f ib_hold en_hv en_hv_b settle settle_hv_b
 + inject inject_b vdd 0 core
 
 * shaper input network as the load, its amplifier input held near its resting level

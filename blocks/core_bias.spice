@@ -1,6 +1,6 @@
 * Aarix core bias: legs and noise filters of the charge amplifier's gates, control levels
 
-.subckt core_bias ib_core bias_en settle inject nbias_f ncas_f pbias_f pcas_f en_hv en_hv_b settle_hv_b inject_b
+.subckt core_bias ib_core bias_en settle inject nbias_f ncas_f pbias_f en_hv en_hv_b settle_hv_b inject_b
 + vdd vddd vss
 
 * control inverters on vddd
@@ -21,20 +21,15 @@ Xshift_settle settle settle_b settle_hv settle_hv_b vdd vss level_shift
 XMref ib_core ib_core vss vss sg13_lv_nmos w=2u l=2.8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * load bias, 10 uA
-* The three legs run at 10 uA so that they slew the filter capacitors within the settle phase.
+* The two legs run at 10 uA so that they slew the filter capacitors within the settle phase.
 XM6 pbias ib_core vss vss sg13_lv_nmos w=2.25u l=2.8u as=0.68p ad=0.68p ps=5.1u pd=5.1u
-XM7 pbias pbias vdd vdd sg13_lv_pmos w=14u l=2u ng=2 as=2.1p ad=2.1p ps=15.2u pd=15.2u
-
-* load cascode bias
-* At gm/ID 7.5 the diode puts load_mid near vdd minus 0.18 V, the saturation edge of M4.
-XM8 pcas ib_core vss vss sg13_lv_nmos w=2.25u l=2.8u as=0.68p ad=0.68p ps=5.1u pd=5.1u
-XM9 pcas pcas vdd vdd sg13_lv_pmos w=40u l=10u ng=4 as=6p ad=6p ps=44u pd=44u
+XM7 pbias pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4 as=4.8p ad=4.8p ps=34.4u pd=34.4u
 
 * sink cascode bias
 * A replica of M3 at its current density stands on fold_copy, so the fold node follows fold_copy over process
 * and temperature. fold_copy follows 0.6 of vdd, which keeps M1's gate-drain voltage, and so its gate current
 * through Rf, nearly constant over the supply range.
-XM10 ncas pbias vdd vdd sg13_lv_pmos w=14u l=2u ng=2 as=2.1p ad=2.1p ps=15.2u pd=15.2u
+XM10 ncas pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4 as=4.8p ad=4.8p ps=34.4u pd=34.4u
 XM11 ncas ncas fold_copy vss sg13_lv_nmos w=8.5u l=0.5u as=2.55p ad=2.55p ps=17.6u pd=17.6u
 XMcopy fold_copy ib_core vss vss sg13_lv_nmos w=4.5u l=2.8u as=1.35p ad=1.35p ps=9.6u pd=9.6u
 XRcopy_top copy_supply fold_copy vss rppd w=0.5u l=83u
@@ -60,22 +55,15 @@ XMf3p ncas settle_hv_b ncas_f vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4
 XCf3 ncas_f vss cap_cmim w=36.7u l=36.7u
 XCf3_supply vdd ncas_f cap_cmim w=45u l=45u
 
-XRf4 pcas pcas_f vss rhigh w=0.5u l=1700u
-XMf4n pcas settle_hv pcas_f vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMf4p pcas settle_hv_b pcas_f vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XCf4 vdd pcas_f cap_cmim w=36u l=36u
-
 * filter release in power-down
 * Each filtered node is tied to its diode node, which the power-down pulls to the rail. A pull-down on the
 * filtered node itself would leak nanoamperes into the filter resistor at ff_hot.
 XMd1 ib_core en_hv_b nbias_f vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMd2 pbias en_hv pbias_f vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMd3 ncas en_hv_b ncas_f vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMd4 pcas en_hv pcas_f vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * power-down ties
 XMoff1 pbias en_hv vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMoff2 pcas en_hv vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMoff3 ib_core en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMoff4 ncas en_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 

@@ -1,6 +1,6 @@
 * Aarix charge amplifier: the drawn signal path
 
-.subckt csa in csa_out fb vrep vgf nbias_f ncas_f pbias_f pcas_f ib_hold en_hv en_hv_b settle settle_hv_b vdd vss
+.subckt csa in csa_out fb vrep vgf nbias_f ncas_f pbias_f ib_hold en_hv en_hv_b settle settle_hv_b vdd vss
 
 * input device
 * L 0.35 um cuts Cgg to about 4.5 pF, which lowers the white-noise ENC more than the smaller
@@ -18,10 +18,10 @@ XMfoot sink_foot en_hv vss vss sg13_lv_nmos w=100u l=0.13u ng=10 as=15p ad=15p p
 * cascode
 XM3 csa_out ncas_f fold vss sg13_lv_nmos w=32u l=0.5u ng=4 as=4.8p ad=4.8p ps=36u pd=36u
 
-* cascoded load
-* M4 runs at the lowest gm/ID that still fits, since at ff_hot only 0.29 V is left above csa_out.
-XM4 load_mid pbias_f vdd vdd sg13_lv_pmos w=56u l=2u ng=8 as=8.4p ad=8.4p ps=61.6u pd=61.6u
-XM5 csa_out pcas_f load_mid vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=24p ad=24p ps=176u pd=176u
+* load
+* A single device without a cascode, since at ff_hot only 0.29 V is left above csa_out. In the shaping band
+* csa_out is loaded by Cout and the shaper's input network, not by the load's output resistance.
+XM4 csa_out pbias_f vdd vdd sg13_lv_pmos w=128u l=2u ng=16 as=19.2p ad=19.2p ps=140u pd=140u
 
 * replica of M1 at 1/16 and its sink
 * XM2r is trimmed below 1/16 of M2 so that vrep stays within 2 mV of in against the DIBL of the short M1.
