@@ -73,6 +73,29 @@ def read_devices(paths):
     return devices
 
 
+def series_stack(devices, prefix, start, end):
+    """(w, l, count) of the units PREFIX1 ... PREFIXn, which must run in series from start to end, all alike."""
+    units = sorted((name for name in devices if re.fullmatch(rf"{prefix}\d+", name)), key=lambda name: int(name[len(prefix):]))
+    if not units:
+        raise ValueError(f"no {prefix}1 ... in the netlist")
+    sizes = {(devices[name][2]["w"], devices[name][2]["l"], devices[name][2].get("ng", 1)) for name in units}
+    gates = {devices[name][1][1] for name in units}
+    if len(sizes) != 1 or len(gates) != 1:
+        raise ValueError(f"the units of {prefix} differ in size or gate")
+    node = start
+    for name in units:
+        drain, _, source, _ = devices[name][1]
+        if node not in (drain, source):
+            raise ValueError(f"{name} does not continue the stack from {node}")
+        node = source if node == drain else drain
+    if node != end:
+        raise ValueError(f"the {prefix} stack ends on {node}, not {end}")
+    w, l, ng = sizes.pop()
+    if ng != 1:
+        raise ValueError(f"the units of {prefix} must have one finger each")
+    return w * 1e6, l * 1e6, len(units)
+
+
 def number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     match = re.fullmatch(r"([-+.\d]+(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
@@ -296,22 +319,15 @@ def build(devices, folder):
     d.metal(6, 124.18, c_out[3] - 1.0, 125.82, 21.0)
     d.via(125.0, 20.0, 4, 6)
 
-    # PMOS: cascoded load
+    # PMOS: load
     row = 25.0
     load = mos("XM4", 96.0, row)
-    load_cascode = mos("XM5", after(load) + 1.7, row)
     for j in load.even():
         load.extend_strip(j, row - 0.8)
     d.metal(1, load.strips[0][0], row - 3.0, load.strips[-1][2], row - 0.8)
     tie_strip(d, cells, "ntap1", load.strips[0][0] - 0.08, row - 3.2, load.strips[-1][2] + 0.08, row - 2.2)
-    d.metal(2, load.strips[1][0] - 0.1, 28.1, load_cascode.strips[-1][2] + 0.1, 28.9)
-    for j in load.odd():
-        load.strip_via(j, 28.5, 2)
-    for j in load_cascode.even():
-        load_cascode.strip_via(j, 28.5, 2)
-    load_cascode.bus(load_cascode.odd(), 33.0)
+    load.bus(load.odd(), 28.5)
     load_gate = load.gate_bar()
-    load_cascode_gate = load_cascode.gate_bar()
 
     # input device and its replica, common centroid in one diffusion, a dummy at each end
     row = 40.0
@@ -332,7 +348,6 @@ def build(devices, folder):
         d.box(POLY, finger_box[0], row - 0.72, finger_box[2], finger_box[1] + 0.01)
         d.box(CONT, x - 0.08, row - 0.65, x + 0.08, row - 0.49)
     d.metal(1, 0.0, row - 2.4, dummy_end.active[2], row - 0.4)
-    tie_strip(d, cells, "ntap1", 0.0, row - 2.6, 147.0, row - 1.6)
 
     d.metal(2, input_left.strips[1][0] - 0.1, 48.5, input_right.strips[-2][2] + 0.1, 49.5)
     for device in (input_left, input_right):
@@ -360,17 +375,18 @@ def build(devices, folder):
     d.via(vrep_x, 9.5, 2, 4)
     d.vwire(4, vrep_x, 9.5, 46.0, 0.6)
     d.via(125.0, 6.0, 3, 4)
-    d.via(125.0, 33.0, 2, 4)
-    d.vwire(4, 125.0, 6.0, 33.0, 0.6)
+    d.via(125.0, 28.5, 2, 4)
+    d.vwire(4, 125.0, 6.0, 28.5, 0.6)
 
     # small PMOS beside the input device: feedback resistor, settle switch, hold branch
     small = 47.0
-    feedback = mos("XMrf", 128.5, small)
+    width, length, units = series_stack(devices, "XMrf", "in", "fb")
+    feedback = Mos(d, cells, "pmos", width * units, length, units, 128.5, small)
     settle_p = mos("XMs2", feedback.active[2] + 1.2, small)
     hold_p = mos("XMhold_p", settle_p.active[2] + 1.2, small)
     hold = mos("XMhold", hold_p.active[2] + 1.2, small)
     lines = {"in": 46.2, "fb": 45.4, "ib_hold": 44.6}
-    taps = {"in": [(feedback, 0), (settle_p, 0), (hold_p, 0)], "fb": [(feedback, 1), (settle_p, 1)],
+    taps = {"in": [(feedback, 0), (settle_p, 0), (hold_p, 0)], "fb": [(feedback, units), (settle_p, 1)],
             "ib_hold": [(hold_p, 1), (hold, 1)]}
     for net, ends in taps.items():
         xs = [device.centre(j) for device, j in ends]
@@ -380,12 +396,15 @@ def build(devices, folder):
             device.extend_strip(j, lines[net])
             device.strip_via(j, lines[net])
     d.vwire(2, 127.2, lines["in"], strap)
+    # The ties run under the hold device, whose place follows the length of the Rf stack.
+    right = max(147.0, hold.active[2] + 0.6)
+    tie_strip(d, cells, "ntap1", 0.0, row - 2.6, right, row - 1.6)
     hold.extend_strip(0, row - 1.8)
     gates = {name: device.gate_bar() for name, device in
              (("vgf", feedback), ("settle_hv_b", settle_p), ("en_hv", hold_p), ("ib_hold", hold))}
     hold.extend_strip(1, gates["ib_hold"])
     d.metal(1, hold.gate_x, gates["ib_hold"] - 0.13, hold.strips[1][2], gates["ib_hold"] + 0.13)
-    d.box(NWELL, -0.5, 21.0, 148.5, 54.2)
+    d.box(NWELL, -0.5, 21.0, right + 1.5, 54.2)
 
     # en_hv from the footers to the hold gate
     en_x = hold_p.gate_x
@@ -472,7 +491,7 @@ def build(devices, folder):
         "in": (2, 3.0, strap), "csa_out": (3, 120.0, 6.0), "fb": (4, 110.0, 51.0), "vcal": (3, calibrate.centre(0), 65.8),
         "vrep": (4, vrep_x, 30.0), "vgf": (1, feedback.gate_x, gates["vgf"]), "nbias_f": (1, 50.0, sink_gate + 0.2),
         "ncas_f": (1, cascode.gate_x, cascode_gate), "pbias_f": (1, load.gate_x, load_gate),
-        "pcas_f": (1, load_cascode.gate_x, load_cascode_gate), "ib_hold": (3, 140.0, 57.6), "en_hv": (4, en_x, 30.0),
+        "ib_hold": (3, 140.0, 57.6), "en_hv": (4, en_x, 30.0),
         "en_hv_b": (1, hold_n.gate_x, gates["en_hv_b"]), "settle": (1, settle_n.gate_x, gates["settle"]),
         "settle_hv_b": (1, settle_p.gate_x, gates["settle_hv_b"]), "inject": (1, calibrate.gate_x, gates["inject"]),
         "inject_b": (1, ground.gate_x, gates["inject_b"]), "vdd": (1, 10.0, 38.6), "vss": (1, 50.0, 1.5),
