@@ -169,9 +169,14 @@ are not drawn yet.
 
 M1 and its replica share one diffusion of 12.5 um fingers with M1r's ten fingers in the centre and a tied-off
 dummy at each end. The folding sink is split the same way around M2r. The NMOS sit in ptap rings, the PMOS share
-one N-well with ntap strips along the rows. The input node runs as one Metal2 strap over the gate bars of M1 and
-goes straight up to the top plates of Cf and Cinj, and vcal leaves the injection switch upwards, away from it. The
-cell covers 10,281 um2, and the input carries 174 fF of wiring, most of it poly-to-Metal1 coupling along M1's 160
+one N-well with ntap strips along the rows. The load M4 is one PMOS of sixteen 8 um fingers between the sink row
+and the input row, its drains strapped on Metal2 to the csa_out trunk. Rf is drawn as one PCell with a finger for
+each unit XMrf1 ... XMrfN of the netlist and its inner diffusions left unwired, so the units share them
+and form the series stack from in to fb. The script checks that the units run in series from in to fb
+and draws as many fingers as it finds, so another N needs only the netlist and `make layout`. The input node runs
+as one Metal2 strap over the gate bars of M1 and goes straight up to the top plates of Cf and Cinj, and vcal
+leaves the injection switch upwards, away from it. The cell covers 10,382 um2 (`signoff run signoff/core.toml` on
+commit 98fc108), and the input carries 174 fF of wiring, most of it poly-to-Metal1 coupling along M1's 160
 fingers.
 
 `signoff/core.toml` signs off the core alone: the kit's DRC, LVS by Magic and Netgen, the extraction, the charge
@@ -182,25 +187,23 @@ run through it once outside the tests, spaces well under the rule included, beca
 wide part with shielding on. Our script turns shielding off, and it is the
 only check of those rules here.
 
-Magic extracts one transistor a finger (236 for the core, against 17 in the schematic). On that netlist the enc
-and pulse testbenches took 41 s and 14 s at tt, against 22 s and 7 s on the merged one (the runs of the table
-below). Gates bent over the active to join the fingers are not allowed (Gat.f), so
-`layout/fingers.py` merges the parallel fingers of Magic's netlist back into multi-finger devices, with the summed
-widths and junction areas and every wiring capacitor kept. Both configurations simulate that netlist (`extracted`
-in their `[[cell]]`).
-
-Note that PSP does not treat the two forms alike. One device of 160 fingers has about 7% less gate capacitance than
-160 devices of one finger at the same bias. The merged form is the one the schematic uses, and the sign-off runs
-on it. As a check, the enc and pulse testbenches were also run on Magic's own netlist:
+Magic extracts one transistor a finger (231 for the core, against 21 in the schematic). Gates bent over the
+active to join the fingers are not allowed (Gat.f), so `layout/fingers.py` merges the parallel fingers of Magic's
+netlist back into one instance a device, with every wiring capacitor kept. Each merged device is one finger with m
+for the finger count, not a device with ng fingers, because the kit divides its gate fringe (cfrw) by ng. With
+ng=160 M1 would lose about 200 fF of gate-drain fringe that 160 single fingers carry, which cost 4% of ENC and
+5.6% of gain against Magic's netlist in an earlier version. With m the kit scales the fringe, the current and the
+mismatch sigma exactly as for the single fingers. Both configurations simulate the merged netlist (`extracted` in
+their `[[cell]]`). As a check, the enc and pulse testbenches were also run on Magic's own netlist:
 
 | Netlist of the core | ENC at 10 pF, tt | ENC at 10 pF, ff_hot | Gain, tt | Gain, ff_hot | Peaking, tt | Tail at 2 us, tt | Tail at 2 us, ff_hot |
 |---|---|---|---|---|---|---|---|
-| merged fingers (signed off) | 315.7 e | 380.7 e | 8.44 mV/fC | 8.51 mV/fC | 243.2 ns | 0.006% | 0.005% |
-| Magic's, one device a finger | 328.3 e | 396.2 e | 7.97 mV/fC | 7.96 mV/fC | 245.5 ns | 0.42% | 0.56% |
+| merged fingers (signed off) | 332.9 e | 403.5 e | 7.621 mV/fC | 7.748 mV/fC | 245.3 ns | 1.38% | 1.54% |
+| Magic's, one device a finger | 332.9 e | 403.5 e | 7.621 mV/fC | 7.748 mV/fC | 245.3 ns | 1.40% | 1.52% |
 
-Both rows come from `signoff sim signoff/aarix.toml enc pulse --corner tt,ff_hot --samples 0` on commit 3ae27b6,
-the second with a copy of the configuration whose core `extracted` names build/layout/magic/core.spice. Every
-figure holds its limit on either netlist, and the rest of this README uses the merged one.
+Both rows come from `signoff sim signoff/aarix.toml enc pulse --corner tt,ff_hot --samples 0 -j 2` on commit
+98fc108, the second with a copy of the configuration whose core `extracted` names build/layout/magic/core.spice.
+ENC and gain agree within 0.01%. The four runs took 39 s on the merged netlist and 67 s on Magic's.
 
 The planted layout fault of that configuration (`tests/faults/open_feedback_plate.patch`) leaves the top plate of
 Cf off the input strap, which LVS must catch.

@@ -80,6 +80,24 @@ the entry.
   e of the rest (in quadrature) was the source follower's own white noise, which runs up to its bandwidth of several
   hundred MHz into 200 fF. Fixed by 3.7 pF of cap_cmim at out, which gave 333 e at tt, 404 e at ff_hot and at most
   404 e at the six crossings (`signoff sim signoff/aarix.toml enc --corner X`, `tools/crossings.sh enc`).
+- **Load cascode in triode at ff_hot again** (Vds 84 mV against a Vdsat of 143 mV, the load device at 205 against
+  221 mV). The cascoded load needs about 0.46 V with margin and only 0.29 V is left above csa_out at ff_hot.
+  Fixed by one PMOS load of 128/2 um on pbias_f, with the load-cascode bias leg removed and the pbias diode and the
+  ncas leg widened with it. Its Vdsat is at most 0.177 V and it keeps 113 mV of Vds - Vdsat at ff_hot. The
+  cascode side of the folded cascode has only about 72 kOhm (M3's intrinsic gain of 20 times the fold node's 3.7
+  kOhm), so the load's 281 kOhm lowers the open-loop gain from about 1170 to 930 at tt. That costs 4.4% of the
+  charge gain and 2% of ENC, and a 4 um long load recovered only 0.5% of it (probe deck and pulse testbench on
+  copies of the blocks under build/, commit 8ad90cd).
+- **Folding sink at its saturation edge at ss, 1.08 V and 85 C** (0.8 mV of Vds - Vdsat, 39 mV at ss_cold, same
+  probe on commit 8ad90cd). M2 runs at gm/ID 6.4 for low noise, and the fold node follows 0.6 of vdd minus the
+  copy current in its divider. Raising the fold node by shortening the divider's upper rppd from 83 to 66 um gave
+  79 mV there, but M1's gate-drain voltage fell with it and the gate current through Rf moved the pz_voltage to
+  -9.3 mV at tt and -16.6 mV at ff_hot with 1.08 V. Not fixed. It needs a lower Vdsat in M2 together with its
+  reference diode, or b to follow M1's gate current.
+- **The merged core netlist dropped 200 fF of M1's gate-drain fringe.** The kit divides cfrw by ng, so one device of
+  160 fingers carries the fringe of one finger. Magic's netlist, finger by finger, gave 396 e at ff_hot against
+  380.7 e and 5.6% less gain. Fixed by merging the fingers into one finger with m for the count, which gives the
+  same ENC and gain as Magic's netlist within 0.01% (table in the README, Layout section).
 
 ## Shaper
 
