@@ -87,7 +87,10 @@ the entry.
   cascode side of the folded cascode has only about 72 kOhm (M3's intrinsic gain of 20 times the fold node's 3.7
   kOhm), so the load's 281 kOhm lowers the open-loop gain from about 1170 to 930 at tt. That costs 4.4% of the
   charge gain and 2% of ENC, and a 4 um long load recovered only 0.5% of it (probe deck and pulse testbench on
-  copies of the blocks under build/, commit 8ad90cd).
+  copies of the blocks under build/, commit 8ad90cd). The feedback pole Rf (Cf + Cin/A) slows with the gain, which
+  raised the 2 us tail from 0.36 to 0.65% at tt on the schematic with a single Rf unit. Rpz at 18 units in place
+  of 19 brings it back to 0.32% at tt, 0.94% at ss_cold and 0.26% at ff_hot (pulse testbench on copies of the
+  blocks, commit 26244a0). The shaper is not changed yet.
 - **Folding sink at its saturation edge at ss, 1.08 V and 85 C** (0.8 mV of Vds - Vdsat, 39 mV at ss_cold, same
   probe on commit 8ad90cd). M2 runs at gm/ID 6.4 for low noise, and the fold node follows 0.6 of vdd minus the
   copy current in its divider. Raising the fold node by shortening the divider's upper rppd from 83 to 66 um gave
