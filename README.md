@@ -187,7 +187,7 @@ run through it once outside the tests, spaces well under the rule included, beca
 wide part with shielding on. Our script turns shielding off, and it is the
 only check of those rules here.
 
-Magic extracts one transistor a finger (231 for the core, against 21 in the schematic). Gates bent over the
+Magic extracts one transistor a finger (231 for the core, against 19 in the schematic). Gates bent over the
 active to join the fingers are not allowed (Gat.f), so `layout/fingers.py` merges the parallel fingers of Magic's
 netlist back into one instance a device, with every wiring capacitor kept. Each merged device is one finger with m
 for the finger count, not a device with ng fingers, because the kit divides its gate fringe (cfrw) by ng. With
