@@ -19,8 +19,8 @@ XMfoot sink_foot en_hv vss vss sg13_lv_nmos w=100u l=0.13u ng=10 as=15p ad=15p p
 XM3 csa_out ncas_f fold vss sg13_lv_nmos w=32u l=0.5u ng=4 as=4.8p ad=4.8p ps=36u pd=36u
 
 * load
-* A single device without a cascode, since at ff_hot only 0.29 V is left above csa_out. In the shaping band
-* csa_out is loaded by Cout and the shaper's input network, not by the load's output resistance.
+* One device without a cascode, since at ff_hot only 0.29 V is left above csa_out. Its output resistance
+* lowers the open-loop gain by about a fifth, and Rpz follows that.
 XM4 csa_out pbias_f vdd vdd sg13_lv_pmos w=128u l=2u ng=16 as=19.2p ad=19.2p ps=140u pd=140u
 
 * replica of M1 at 1/16 and its sink
