@@ -20,7 +20,7 @@ XM3 csa_out ncas_f fold vss sg13_lv_nmos w=32u l=0.5u ng=4 as=4.8p ad=4.8p ps=36
 
 * load
 * One device without a cascode, since at ff_hot only 0.29 V is left above csa_out. Its output resistance
-* lowers the open-loop gain by about a fifth, and Rpz follows that.
+* lowers the open-loop gain by about a fifth, which slows the feedback pole that Rpz cancels.
 XM4 csa_out pbias_f vdd vdd sg13_lv_pmos w=128u l=2u ng=16 as=19.2p ad=19.2p ps=140u pd=140u
 
 * replica of M1 at 1/16 and its sink
