@@ -192,7 +192,7 @@ active to join the fingers are not allowed (Gat.f), so `layout/fingers.py` merge
 netlist back into one instance a device, with every wiring capacitor kept. Each merged device is one finger with m
 for the finger count, not a device with ng fingers, because the kit divides its gate fringe (cfrw) by ng. With
 ng=160 M1 would lose about 200 fF of gate-drain fringe that 160 single fingers carry, which cost 4% of ENC and
-5.6% of gain against Magic's netlist in an earlier version. With m the kit scales the fringe, the current and the
+5.6% of gain against Magic's netlist (the same testbenches on commit 3ae27b6). With m the kit scales the fringe, the current and the
 mismatch sigma exactly as for the single fingers. Both configurations simulate the merged netlist (`extracted` in
 their `[[cell]]`). As a check, the enc and pulse testbenches were also run on Magic's own netlist:
 
