@@ -90,7 +90,9 @@ the entry.
   copies of the blocks under build/, commit 8ad90cd). The feedback pole Rf (Cf + Cin/A) slows with the gain, which
   raised the 2 us tail from 0.36 to 0.65% at tt on the schematic with a single Rf unit. Rpz at 18 units in place
   of 19 brings it back to 0.32% at tt, 0.94% at ss_cold and 0.26% at ff_hot (pulse testbench on copies of the
-  blocks, commit 26244a0). The shaper is not changed yet.
+  blocks, commit 26244a0). With Rf and Rpz both as stacks of four units, on the extracted core, Rpz of 17 parallel
+  stacks gives 0.10%, 0.80% and -0.03% at tt, ss_cold and ff_hot, against 0.71%, 1.31% and 0.84% for 19 (pulse
+  testbench with a copy of the shaper, commit 50d543c). The shaper is not changed yet.
 - **Folding sink at its saturation edge at ss, 1.08 V and 85 C** (0.8 mV of Vds - Vdsat, 39 mV at ss_cold, same
   probe on commit 8ad90cd). M2 runs at gm/ID 6.4 for low noise, and the fold node follows 0.6 of vdd minus the
   copy current in its divider. Raising the fold node by shortening the divider's upper rppd from 83 to 66 um gave
