@@ -180,6 +180,16 @@ def inl_pct_fs(charges, amplitudes):
     return max(abs(a - (slope * q + offset)) for q, a in zip(charges, amplitudes)) / full_scale * 100
 
 
+def compression_pct(charges, amplitudes, small=1.0, large=16.0):
+    """Fall of the gain at the large charge below the gain at the small one, share of the latter (signed)."""
+    gains = {q: a / q for q, a in zip(charges, amplitudes) if q in (small, large)}
+    if len(gains) != 2:
+        raise MeasureError(f"compression needs the amplitudes at {small:g} and {large:g} fC")
+    if gains[small] <= 0:
+        raise MeasureError(f"no positive gain at {small:g} fC")
+    return (gains[small] - gains[large]) / gains[small] * 100
+
+
 # noise
 
 def enc_electrons(noise_rms_volts, amplitude_volts, charge_fc):
@@ -338,6 +348,11 @@ def run_inl(arguments):
         amplitudes.append(amplitude)
     print(f"inl_pct_fs = {inl_pct_fs(charges, amplitudes):.6g}")
     print(f"full_scale_mv = {max(amplitudes) * 1e3:.6g}")
+
+    # The row bounds the size of the gain change; its sign (positive for a gain that falls) is printed apart.
+    compression = compression_pct(charges, amplitudes)
+    print(f"compression_pct = {abs(compression):.6g}")
+    print(f"compression_signed_pct = {compression:.6g}")
 
 
 def run_enc(arguments):

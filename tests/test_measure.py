@@ -56,6 +56,37 @@ def test_inl_needs_three_points():
         measure.inl_pct_fs([1.0, 2.0], [1.0, 2.0])
 
 
+def test_compression_of_a_gain_that_falls_or_rises():
+    charges = [0.5, 1.0, 4.0, 16.0]
+    assert measure.compression_pct(charges, [4.0, 8.0, 32.0, 128.0]) == pytest.approx(0, abs=1e-9)
+    assert measure.compression_pct(charges, [4.0, 8.0, 32.0, 124.8]) == pytest.approx(2.5, rel=1e-6)
+    assert measure.compression_pct(charges, [4.0, 8.0, 32.0, 131.2]) == pytest.approx(-2.5, rel=1e-6)
+    assert measure.compression_pct(charges[::-1], [124.8, 32.0, 8.0, 4.0]) == pytest.approx(2.5, rel=1e-6)
+
+
+def test_compression_needs_both_charges():
+    with pytest.raises(measure.MeasureError):
+        measure.compression_pct([0.5, 2.0, 16.0], [4.0, 16.0, 128.0])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_pct([0.5, 1.0, 8.0], [4.0, 8.0, 64.0])
+
+
+def test_inl_command_prints_compression(tmp_path, capsys):
+    charges = [0.5, 1, 2, 4, 8, 12, 16]
+    for charge in charges:
+        # 2 mV/fC, with the 16 fC pulse 3% short
+        amplitude = 0.002 * charge * (0.97 if charge == 16 else 1.0)
+        times, volts = crrc(amplitude, 1e-6, stop=3e-6)
+        write_waveform(tmp_path / f"inl_{charge:g}.txt", times, volts)
+    command = ["inl", str(tmp_path), "--start", "1e-6", "--charges", *map(str, charges)]
+    assert measure.main(command) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["compression_pct"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(lines["compression_signed_pct"]) == pytest.approx(3.0, rel=1e-3)
+    (tmp_path / "inl_1.txt").unlink()
+    assert measure.main(command) == 1
+
+
 def test_enc_known_answer():
     # 1 mV rms at 8 mV/fC is 0.125 fC, 780 electrons
     assert measure.enc_electrons(1e-3, 0.032, 4) == pytest.approx(780.19, rel=1e-4)

@@ -214,7 +214,7 @@ the models and the cells, and `benches/measure.py` turns what a deck writes into
 |---|---|---|---|
 | enc | channel, .noise at 0, 10 and 20 pF, gain from a transient | enc_10pf_e, enc_slope_e_per_pf, gain_change_pct | enc_10pf, enc_slope, gain_vs_detector |
 | pulse | channel, 4 fC current pulse at 10 pF | gain_mv_per_fc, peaking_ns, pz_voltage_mv, tail_pct | peaking_time, function_mismatch, pz_voltage, pz_voltage_low_supply, pz_tail |
-| inl | channel, 0.5 to 16 fC | inl_pct_fs | inl |
+| inl | channel, 0.5 to 16 fC | inl_pct_fs, compression_pct (gain at 16 fC against 1 fC) | inl, compression |
 | inject | channel, injection against a current pulse | inj_error_pct | injection |
 | wake | top level, sequencer in Icarus through d_cosim, pulses 10 and 25 us after enable | gain_mv_per_fc, wake_error_pct | wake_up, function_tt, function, wake_split_supply |
 | wake_strip | the same on the nine-strip network after a long power-down | wake_error_pct | wake_strip, wake_strip_slow_hot |
