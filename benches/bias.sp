@@ -28,8 +28,9 @@ vmeter_core ib_core_out ib_core 0
 vmeter_shaper ib_shaper_out ib_shaper 0
 vmeter_hold ib_hold_out ib_hold 0
 xamplifier in csa_out csa_out vcal vrep vgf ib_core ib_hold bias_en settle inject vdd vddd 0 amplifier
-xshaper csa_out sh_out sh_out out vgf ib_shaper bias_en settle vdd vddd 0 shaper
+xshaper csa_out sh_out sh_out out out_ref vgf ib_shaper bias_en settle vdd vddd 0 shaper
 cload out 0 200f
+cload_ref out_ref 0 200f
 
 .control
 save i(vmeter_core) i(vmeter_hold)

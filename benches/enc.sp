@@ -23,8 +23,9 @@ rcal vcal_drive vcal 1k
 cdetector in 0 {cdetector}
 icharge 0 in dc 0 ac 1 pulse(0 {charge*1e-15/10n} 1u 1n 1n 9n 1)
 
-xchannel in out vcal bias_en settle inject vdd vddd 0 channel
+xchannel in out out_ref vcal bias_en settle inject vdd vddd 0 channel
 cload out 0 200f
+cload_ref out_ref 0 200f
 
 * The gain comes from a transient at each capacitance, the noise from .noise integrated from 100 Hz to 1 GHz.
 .control

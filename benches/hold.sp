@@ -10,7 +10,7 @@ vinject inject 0 0
 vcal vcal 0 0
 cdetector in 0 10p
 
-xchannel in out vcal bias_en settle inject vdd vddd 0 channel
+xchannel in out out_ref vcal bias_en settle inject vdd vddd 0 channel
 
 .control
 op

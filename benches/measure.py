@@ -241,6 +241,31 @@ def supply_rejection(frequencies, ripple, gain_v_per_c, low, high):
     return worst * 1e-3 / gain_v_per_c / Q_ELECTRON, frequency
 
 
+# headroom
+
+def headroom_mv(vds, vdsat):
+    """Vds beyond the saturation voltage in mV, positive in saturation. Both are counted in the device's
+    forward direction (source to drain for PMOS), so a device with its Vds reversed reads far negative."""
+    if vdsat <= 0:
+        raise MeasureError(f"a saturation voltage of {vdsat:g} V is not a device's")
+    return (vds - vdsat) * 1e3
+
+
+def final_mean(times, values, span=200e-9):
+    """Mean of the waveform over its last span."""
+    last = [v for t, v in zip(times, values) if t >= times[-1] - span]
+    if len(last) < 2:
+        raise MeasureError(f"the waveform has fewer than two points in its last {span:g} s")
+    return sum(last) / len(last)
+
+
+def smallest_headroom(margins):
+    """(device, headroom) of the smallest headroom in {device: headroom}."""
+    if not margins:
+        raise MeasureError("no device to judge")
+    return min(margins.items(), key=lambda item: item[1])
+
+
 # stability
 
 def loop_gain(tv, ti):
@@ -376,6 +401,41 @@ def run_psrr(arguments):
     print(f"psrr_e_per_mv = {electrons:.6g}")
     print(f"psrr_worst_hz = {frequency:.6g}")
 
+    # out against the rest-level reference, as a discriminator sees it
+    frequencies, ripple = read_waveform(arguments.reference)
+    electrons, frequency = supply_rejection(frequencies, ripple, amplitude / (arguments.charge * 1e-15),
+                                            arguments.low, arguments.high)
+    print(f"psrr_ref_e_per_mv = {electrons:.6g}")
+    print(f"psrr_ref_worst_hz = {frequency:.6g}")
+    rest_times, out_volts, reference_volts = read_pair(arguments.rest)
+    offset = [out - reference for out, reference in zip(out_volts, reference_volts)]
+    print(f"ref_offset_mv = {baseline(rest_times, offset, arguments.start) * 1e3:.6g}")
+
+
+def headroom_devices(path):
+    """Device names from the one line 'headroom devices: NAME ...' that the deck prints."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("headroom devices:")]
+    if len(lines) != 1:
+        raise MeasureError(f"{path}: expected one line 'headroom devices: ...', found {len(lines)}")
+    devices = lines[0].split(":", 1)[1].split()
+    if not devices or len(set(devices)) != len(devices):
+        raise MeasureError(f"{path}: the device list is empty or names a device twice")
+    return devices
+
+
+def run_headroom(arguments):
+    margins = {}
+    for device in headroom_devices(Path(arguments.folder) / "run.log"):
+        times, vds, vdsat = read_pair(Path(arguments.folder) / f"headroom_{device}.txt")
+        margins[device] = headroom_mv(final_mean(times, vds), final_mean(times, vdsat))
+        print(f"headroom_{device}_mv = {margins[device]:.6g}")
+    device, worst = smallest_headroom(margins)
+    print(f"headroom_mv = {worst:.6g}")
+    print(f"smallest headroom: {device}")
+
 
 def run_stability(arguments):
     """Files come in pairs, NAME_tv_CASE and NAME_ti_CASE; the worst margin of each loop NAME is its figure."""
@@ -439,11 +499,16 @@ def main(argv=None):
     one = commands.add_parser("psrr")
     one.add_argument("ripple", help="wrdata file of the output's magnitude for 1 V of supply ripple")
     one.add_argument("--pulse", required=True, help="wrdata file of the output with a charge pulse, same run")
+    one.add_argument("--reference", required=True, help="wrdata file of the magnitude of out - out_ref, same sweep")
+    one.add_argument("--rest", required=True, help="wrdata file of out and out_ref, same transient")
     one.add_argument("--start", type=float, required=True)
     one.add_argument("--charge", type=float, required=True)
     one.add_argument("--low", type=float, default=1e4)
     one.add_argument("--high", type=float, default=1e7)
     one.set_defaults(run=run_psrr)
+    one = commands.add_parser("headroom")
+    one.add_argument("folder", help="run folder: run.log with the device list, headroom_DEVICE.txt of Vds and Vdsat")
+    one.set_defaults(run=run_headroom)
     one = commands.add_parser("stability")
     one.add_argument("files", nargs="+")
     one.set_defaults(run=run_stability)

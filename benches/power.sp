@@ -28,8 +28,9 @@ vcal vcal_drive 0 0
 rcal vcal_drive vcal 1k
 cdetector in 0 10p
 
-xaarix in out vcal clk rst_n enable test ready vdd vddd 0 aarix
+xaarix in out out_ref vcal clk rst_n enable test ready vdd vddd 0 aarix
 cload out 0 200f
+cload_ref out_ref 0 200f
 cready ready 0 10f
 
 * A first guess of the held input for the operating point, which forces nothing

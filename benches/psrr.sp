@@ -23,17 +23,21 @@ rcal vcal_drive vcal 1k
 cdetector in vdd 10p
 icharge 0 in pulse(0 {charge*1e-15/10n} 1u 1n 1n 9n 1)
 
-xchannel in out vcal bias_en settle inject vdd vddd 0 channel
+xchannel in out out_ref vcal bias_en settle inject vdd vddd 0 channel
 cload out 0 200f
+cload_ref out_ref 0 200f
 
 * The charge gain that converts the ripple into electrons comes from the 4 fC pulse of the transient, in
-* the same run as the ac sweep.
+* the same run as the ac sweep. A discriminator sees out against out_ref, so both are written.
 .control
-save v(out)
+save v(out) v(out_ref)
 tran 1n 3u 0 2n
 wrdata pulse.txt v(out)
+wrdata rest.txt v(out) v(out_ref)
 ac dec 40 1k 100meg
 let ripple = mag(v(out))
 wrdata ripple.txt ripple
+let ripple_ref = mag(v(out) - v(out_ref))
+wrdata ripple_ref.txt ripple_ref
 .endc
 .end

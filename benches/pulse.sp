@@ -23,8 +23,9 @@ rcal vcal_drive vcal 1k
 cdetector in 0 10p
 icharge 0 in pulse(0 {charge*1e-15/10n} 1u 1n 1n 9n 1)
 
-xchannel in out vcal bias_en settle inject vdd vddd 0 channel
+xchannel in out out_ref vcal bias_en settle inject vdd vddd 0 channel
 cload out 0 200f
+cload_ref out_ref 0 200f
 
 * The run ends 2.2 us after the charge, so that the post can read the tail at 2 us.
 .control

@@ -25,12 +25,13 @@ cdetector in 0 {detector_pf*1p}
 * csa_y and sh_y the feedback nodes.
 xbias vrep vgf ib_core ib_shaper ib_hold bias_en vdd vddd 0 bias
 xamplifier in csa_x csa_y vcal vrep vgf ib_core ib_hold bias_en settle inject vdd vddd 0 amplifier
-xshaper csa_x sh_x sh_y out vgf ib_shaper bias_en settle vdd vddd 0 shaper
+xshaper csa_x sh_x sh_y out out_ref vgf ib_shaper bias_en settle vdd vddd 0 shaper
 vprobe_csa csa_y csa_x dc 0 ac 0
 iprobe_csa 0 csa_x dc 0 ac 0
 vprobe_sh sh_y sh_x dc 0 ac 0
 iprobe_sh 0 sh_x dc 0 ac 0
 cload out 0 200f
+cload_ref out_ref 0 200f
 
 * wire loads of the channel
 cw_csa_out csa_x 0 10f

@@ -20,24 +20,33 @@ rcal vcal_drive vcal 1k
 xstrips s1 s2 s3 s4 s5 s6 s7 s8 s9 q 0 strip_network
 icharge 0 q dc 0 ac 1 pulse(0 {charge*1e-15/10n} 1u 1n 1n 9n 1)
 
-xchannel1 s1 out1 vcal bias_en settle inject vdd vddd 0 channel
-xchannel2 s2 out2 vcal bias_en settle inject vdd vddd 0 channel
-xchannel3 s3 out3 vcal bias_en settle inject vdd vddd 0 channel
-xchannel4 s4 out4 vcal bias_en settle inject vdd vddd 0 channel
-xchannel5 s5 out5 vcal bias_en settle inject vdd vddd 0 channel
-xchannel6 s6 out6 vcal bias_en settle inject vdd vddd 0 channel
-xchannel7 s7 out7 vcal bias_en settle inject vdd vddd 0 channel
-xchannel8 s8 out8 vcal bias_en settle inject vdd vddd 0 channel
-xchannel9 s9 out9 vcal bias_en settle inject vdd vddd 0 channel
+xchannel1 s1 out1 out_ref1 vcal bias_en settle inject vdd vddd 0 channel
+xchannel2 s2 out2 out_ref2 vcal bias_en settle inject vdd vddd 0 channel
+xchannel3 s3 out3 out_ref3 vcal bias_en settle inject vdd vddd 0 channel
+xchannel4 s4 out4 out_ref4 vcal bias_en settle inject vdd vddd 0 channel
+xchannel5 s5 out5 out_ref5 vcal bias_en settle inject vdd vddd 0 channel
+xchannel6 s6 out6 out_ref6 vcal bias_en settle inject vdd vddd 0 channel
+xchannel7 s7 out7 out_ref7 vcal bias_en settle inject vdd vddd 0 channel
+xchannel8 s8 out8 out_ref8 vcal bias_en settle inject vdd vddd 0 channel
+xchannel9 s9 out9 out_ref9 vcal bias_en settle inject vdd vddd 0 channel
 cload1 out1 0 200f
+cload_ref1 out_ref1 0 200f
 cload2 out2 0 200f
+cload_ref2 out_ref2 0 200f
 cload3 out3 0 200f
+cload_ref3 out_ref3 0 200f
 cload4 out4 0 200f
+cload_ref4 out_ref4 0 200f
 cload5 out5 0 200f
+cload_ref5 out_ref5 0 200f
 cload6 out6 0 200f
+cload_ref6 out_ref6 0 200f
 cload7 out7 0 200f
+cload_ref7 out_ref7 0 200f
 cload8 out8 0 200f
+cload_ref8 out_ref8 0 200f
 cload9 out9 0 200f
+cload_ref9 out_ref9 0 200f
 
 .control
 save v(out5) v(out4)

@@ -37,8 +37,9 @@ eneighbour8 s8 0 in 0 1
 eneighbour9 s9 0 in 0 1
 icharge 0 q pulse(0 {charge*1e-15/10n} 11u 1n 1n 9n 15u)
 
-xaarix in out vcal clk rst_n enable test ready vdd vddd 0 aarix_cosim
+xaarix in out out_ref vcal clk rst_n enable test ready vdd vddd 0 aarix_cosim
 cload out 0 200f
+cload_ref out_ref 0 200f
 cready ready 0 10f
 
 .control

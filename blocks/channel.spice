@@ -1,10 +1,10 @@
 * Aarix channel: bias, charge amplifier with injection, shaper
 .include amplifier.spice
 
-.subckt channel in out vcal bias_en settle inject vdd vddd vss
+.subckt channel in out out_ref vcal bias_en settle inject vdd vddd vss
 xbias vrep vgf ib_core ib_shaper ib_hold bias_en vdd vddd vss bias
 xamplifier in csa_out csa_out vcal vrep vgf ib_core ib_hold bias_en settle inject vdd vddd vss amplifier
-xshaper csa_out sh_out sh_out out vgf ib_shaper bias_en settle vdd vddd vss shaper
+xshaper csa_out sh_out sh_out out out_ref vgf ib_shaper bias_en settle vdd vddd vss shaper
 
 * wire loads between the blocks, about 100 um of Metal2 each
 cw_csa_out csa_out vss 10f

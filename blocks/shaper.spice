@@ -1,6 +1,6 @@
 * Aarix shaper: pole-zero-cancelled CR-RC stage and output follower
 
-.subckt shaper csa_out sh_out sh_fb out vgf ib_shaper bias_en settle vdd vddd vss
+.subckt shaper csa_out sh_out sh_fb out out_ref vgf ib_shaper bias_en settle vdd vddd vss
 
 * input network
 XRs csa_out a vss rppd w=0.5u l=94.3u
@@ -47,6 +47,22 @@ XMfoot sink_foot en_hv vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.8p ad=1.5p ps
 * itself at ff_hot. About 3.7 pF at out limits it to about 20 MHz.
 XCo out vss cap_cmim w=50u l=50u
 
+* rest-level reference
+* A copy of the amplifier at a tenth of its sink current with no signal. Rb_ref and R2_ref keep the ratio of
+* Rb and R2 at a sixth of their length, so sh_ref sits as far below b_ref as sh_out below b, and the follower
+* copy at an eighth of the current gives out_ref at out's rest level. Cref_sh ties sh_ref to vdd, because the
+* rest level follows vdd at every frequency and the replica must not filter it towards vss.
+XMin_ref fold_ref b_ref vdd vdd sg13_lv_pmos w=15.2u l=0.2u ng=2 as=2.3p ad=2.3p ps=16.6u pd=16.6u
+XMsink_ref fold_ref sink_gate vss vss sg13_lv_nmos w=2.7u l=1u as=0.81p ad=0.81p ps=5.8u pd=5.8u
+XMcas_ref sh_ref vcas fold_ref vss sg13_lv_nmos w=5u l=0.5u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XRb_ref vdd b_ref vss rppd w=0.5u l=340u
+XR2_ref sh_ref b_ref vss rppd w=0.5u l=100u
+XCref_sh sh_ref vdd cap_cmim w=30u l=30u
+XMsf_ref vdd sh_ref out_ref vss sg13_lv_nmos w=11.25u l=0.5u as=3.4p ad=3.4p ps=23.1u pd=23.1u
+XMfsink_ref out_ref sink_bias ref_foot vss sg13_lv_nmos w=5u l=2u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XMfoot_ref ref_foot en_hv vss vss sg13_lv_nmos w=1.25u l=0.5u as=0.38p ad=0.38p ps=3.1u pd=3.1u
+XCref_out out_ref vss cap_cmim w=17u l=17u
+
 * bias from ib_shaper
 * The sink gate is filtered at 6.4 kHz, because the noise of the bias block reaches the input mostly through
 * this gate. The filter is bypassed while settle is high and tied to the diode while powered down.
@@ -82,6 +98,7 @@ cw_fold fold vss 10f
 cw_sh_out sh_out vss 20f
 cw_sh_fb sh_fb vss 10f
 cw_out out vss 30f
+cw_out_ref out_ref vss 20f
 cw_ib_shaper ib_shaper vss 20f
 cw_sink_gate sink_gate vss 10f
 

@@ -353,30 +353,112 @@ def test_supply_rejection_ignores_frequencies_outside_its_band():
     assert electrons == pytest.approx(1.1 * 780.19, rel=1e-3)
 
 
-def test_psrr_command(tmp_path, capsys):
+def write_psrr_inputs(folder, offset=0.004):
     times, volts = crrc(0.032, 1e-6, stop=3e-6)
-    write_waveform(tmp_path / "pulse.txt", times, volts)
+    write_waveform(folder / "pulse.txt", times, volts)
+    write_pair(folder / "rest.txt", times, volts, [v - offset for v in volts])
     frequencies, ripple = sweep(((1e6, 4.9),))
-    write_waveform(tmp_path / "ripple.txt", frequencies, ripple)
-    command = ["psrr", str(tmp_path / "ripple.txt"), "--pulse", str(tmp_path / "pulse.txt"), "--start", "1e-6", "--charge", "4"]
-    assert measure.main(command) == 0
+    write_waveform(folder / "ripple.txt", frequencies, ripple)
+    frequencies, ripple = sweep(((5e4, 1.9),))
+    write_waveform(folder / "ripple_ref.txt", frequencies, ripple)
+
+
+def psrr_command(folder):
+    return ["psrr", str(folder / "ripple.txt"), "--pulse", str(folder / "pulse.txt"), "--reference",
+            str(folder / "ripple_ref.txt"), "--rest", str(folder / "rest.txt"), "--start", "1e-6", "--charge", "4"]
+
+
+def test_psrr_command(tmp_path, capsys):
+    write_psrr_inputs(tmp_path)
+    assert measure.main(psrr_command(tmp_path)) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(lines["psrr_e_per_mv"]) == pytest.approx(5.0 * 780.19, rel=2e-3)
     assert float(lines["psrr_worst_hz"]) == pytest.approx(1e6, rel=1e-6)
     assert float(lines["psrr_gain_mv_per_fc"]) == pytest.approx(8.0, rel=1e-3)
+    assert float(lines["psrr_ref_e_per_mv"]) == pytest.approx(2.0 * 780.19, rel=2e-3)
+    assert float(lines["psrr_ref_worst_hz"]) == pytest.approx(5e4, rel=0.03)
+    assert float(lines["ref_offset_mv"]) == pytest.approx(4.0, rel=1e-6)
+
+
+def test_psrr_reference_offset_keeps_its_sign(tmp_path, capsys):
+    write_psrr_inputs(tmp_path, offset=-0.0025)
+    assert measure.main(psrr_command(tmp_path)) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["ref_offset_mv"]) == pytest.approx(-2.5, rel=1e-6)
 
 
 def test_psrr_command_fails_on_missing_or_garbled_input(tmp_path):
-    times, volts = crrc(0.032, 1e-6, stop=3e-6)
-    write_waveform(tmp_path / "pulse.txt", times, volts)
-    command = ["psrr", str(tmp_path / "ripple.txt"), "--pulse", str(tmp_path / "pulse.txt"), "--start", "1e-6", "--charge", "4"]
-    assert measure.main(command) == 1
+    write_psrr_inputs(tmp_path)
+    (tmp_path / "ripple.txt").unlink()
+    assert measure.main(psrr_command(tmp_path)) == 1
+    write_psrr_inputs(tmp_path)
     frequencies, ripple = sweep(((7e5, 4.9),))
     write_pair(tmp_path / "ripple.txt", frequencies, ripple, ripple)
-    assert measure.main(command) == 1
-    write_waveform(tmp_path / "ripple.txt", frequencies, ripple)
+    assert measure.main(psrr_command(tmp_path)) == 1
+    write_psrr_inputs(tmp_path)
     (tmp_path / "pulse.txt").write_text("0 0.4\n1e-9 nan?\n")
-    assert measure.main(command) == 1
+    assert measure.main(psrr_command(tmp_path)) == 1
+    write_psrr_inputs(tmp_path)
     write_waveform(tmp_path / "ripple.txt", frequencies[:50], ripple[:50])
-    write_waveform(tmp_path / "pulse.txt", times, volts)
+    assert measure.main(psrr_command(tmp_path)) == 1
+    write_psrr_inputs(tmp_path)
+    (tmp_path / "ripple_ref.txt").unlink()
+    assert measure.main(psrr_command(tmp_path)) == 1
+    write_psrr_inputs(tmp_path)
+    (tmp_path / "rest.txt").write_text("0 0.4 0 0.4\n1e-9 0.4\n")
+    assert measure.main(psrr_command(tmp_path)) == 1
+
+
+def write_headroom(folder, device, vds, vdsat, step=5e-9, stop=1e-6):
+    times = [k * step for k in range(int(stop / step) + 1)]
+    write_pair(folder / f"headroom_{device}.txt", times, [vds] * len(times), [vdsat] * len(times))
+
+
+def test_headroom_known_answers():
+    assert measure.headroom_mv(0.30, 0.20) == pytest.approx(100.0)
+    assert measure.headroom_mv(0.084, 0.143) == pytest.approx(-59.0)
+    # a device with its Vds reversed is far out of saturation
+    assert measure.headroom_mv(-0.30, 0.20) == pytest.approx(-500.0)
+    with pytest.raises(measure.MeasureError):
+        measure.headroom_mv(0.30, -0.20)
+
+
+def test_headroom_reads_the_end_of_the_transient():
+    times = [k * 5e-9 for k in range(201)]
+    settling = [0.5 if t < 0.5e-6 else 0.3 for t in times]
+    assert measure.final_mean(times, settling) == pytest.approx(0.3)
+
+
+def test_headroom_command_names_the_smallest_in_either_order(tmp_path, capsys):
+    devices = ["m1", "m5", "xmsf"]
+    for order in (devices, devices[::-1]):
+        (tmp_path / "run.log").write_text(f"Circuit: headroom\nheadroom devices: {' '.join(devices)}\n")
+        write_headroom(tmp_path, order[0], 0.25, 0.20)
+        write_headroom(tmp_path, order[1], 0.40, 0.20)
+        write_headroom(tmp_path, order[2], 0.60, 0.10)
+        assert measure.main(["headroom", str(tmp_path)]) == 0
+        out = capsys.readouterr().out
+        lines = dict(line.split(" = ") for line in out.split("\n") if " = " in line)
+        assert float(lines["headroom_mv"]) == pytest.approx(50.0)
+        assert f"smallest headroom: {order[0]}" in out
+        assert float(lines[f"headroom_{order[1]}_mv"]) == pytest.approx(200.0)
+
+
+def test_headroom_command_fails_on_missing_or_garbled_input(tmp_path):
+    command = ["headroom", str(tmp_path)]
+    write_headroom(tmp_path, "m1", 0.25, 0.20)
+    assert measure.main(command) == 1
+    (tmp_path / "run.log").write_text("headroom devices:\n")
+    assert measure.main(command) == 1
+    (tmp_path / "run.log").write_text("headroom devices: m1 m2\n")
+    assert measure.main(command) == 1
+    write_headroom(tmp_path, "m2", 0.25, 0.20)
+    assert measure.main(command) == 0
+    text = (tmp_path / "headroom_m2.txt").read_text()
+    (tmp_path / "headroom_m2.txt").write_text(text.replace("e-01", "e-0x", 1))
+    assert measure.main(command) == 1
+    write_headroom(tmp_path, "m2", 0.25, 0.0)
+    assert measure.main(command) == 1
+    write_headroom(tmp_path, "m2", 0.25, 0.20)
+    (tmp_path / "run.log").write_text("headroom devices: m1 m2\nheadroom devices: m1\n")
     assert measure.main(command) == 1

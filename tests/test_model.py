@@ -244,7 +244,7 @@ def test_spice_numbers():
 def test_open_channel_splits_fb_from_csa_out():
     text = (Path(__file__).resolve().parents[1] / "blocks" / "channel.spice").read_text()
     opened = model.open_channel(text)
-    assert opened.startswith(".subckt channel_open in out vcal bias_en settle inject vdd vddd vss csa_out fb\n")
+    assert opened.startswith(".subckt channel_open in out out_ref vcal bias_en settle inject vdd vddd vss csa_out fb\n")
     assert "xamplifier in csa_out fb " in opened
     with pytest.raises(model.ModelError):
         model.open_channel(text.replace("xamplifier in csa_out csa_out", "xamplifier in csa_out fb"))

@@ -375,8 +375,8 @@ def channel_deck(setup, noise_pf=NOISE_PF, tran_pf=(0.0, DETECTOR_PF, 20.0), cha
         charge=charge, detector=DETECTOR_PF), BENCH_SUPPLIES,
         "cdetector in 0 {cdetector}",
         "icharge 0 in dc 0 ac 1 pulse(0 {charge*1e-15/10n} 1u 1n 1n 9n 1)",
-        "xchannel in out vcal bias_en settle inject vdd vddd 0 channel",
-        "cload out 0 200f", "", ".control"]
+        "xchannel in out out_ref vcal bias_en settle inject vdd vddd 0 channel",
+        "cload out 0 200f", "cload_ref out_ref 0 200f", "", ".control"]
     body.append("op")
     for name, vector in LEVELS.items():
         body += [f"let {name} = {vector}", f"print {name}"]
@@ -421,10 +421,10 @@ def open_loop_deck(setup):
              open_channel(setup.channel.read_text()), BENCH_SUPPLIES,
              f"cdetector in 0 {DETECTOR_PF:g}p",
              "iprobe 0 in dc 0 ac 1",
-             "xchannel in out vcal bias_en settle inject vdd vddd 0 csa_out fb channel_open",
+             "xchannel in out out_ref vcal bias_en settle inject vdd vddd 0 csa_out fb channel_open",
              "lbreak csa_out fb 1e6",
              "cbreak fb 0 1",
-             "cload out 0 200f", "", ".control",
+             "cload out 0 200f", "cload_ref out_ref 0 200f", "", ".control",
              f"ac lin 1 {FOLLOWER_HZ:g} {FOLLOWER_HZ:g}",
              "let open_gain_re = real(-v(csa_out) / v(in))", "let open_gain_im = imag(-v(csa_out) / v(in))",
              "let input_farad = imag(1 / v(in)) / (2 * pi * real(frequency))",
