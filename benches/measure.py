@@ -407,6 +407,14 @@ def run_psrr(arguments):
                                             arguments.low, arguments.high)
     print(f"psrr_ref_e_per_mv = {electrons:.6g}")
     print(f"psrr_ref_worst_hz = {frequency:.6g}")
+
+    # the same behind a charge amplifier that rejects the ripple completely
+    frequencies, ripple = read_waveform(arguments.shaper)
+    electrons, frequency = supply_rejection(frequencies, ripple, amplitude / (arguments.charge * 1e-15),
+                                            arguments.low, arguments.high)
+    print(f"psrr_shaper_e_per_mv = {electrons:.6g}")
+    print(f"psrr_shaper_worst_hz = {frequency:.6g}")
+
     rest_times, out_volts, reference_volts = read_pair(arguments.rest)
     offset = [out - reference for out, reference in zip(out_volts, reference_volts)]
     print(f"ref_offset_mv = {baseline(rest_times, offset, arguments.start) * 1e3:.6g}")
@@ -501,6 +509,8 @@ def main(argv=None):
     one.add_argument("--pulse", required=True, help="wrdata file of the output with a charge pulse, same run")
     one.add_argument("--reference", required=True, help="wrdata file of the magnitude of out - out_ref, same sweep")
     one.add_argument("--rest", required=True, help="wrdata file of out and out_ref, same transient")
+    one.add_argument("--shaper", required=True,
+                     help="wrdata file of the magnitude of out - out_ref behind a ripple-free charge amplifier")
     one.add_argument("--start", type=float, required=True)
     one.add_argument("--charge", type=float, required=True)
     one.add_argument("--low", type=float, default=1e4)

@@ -27,10 +27,26 @@ xchannel in out out_ref vcal bias_en settle inject vdd vddd 0 channel
 cload out 0 200f
 cload_ref out_ref 0 200f
 
+* A second channel whose charge amplifier rejects the ripple completely: its shaper's input follows vdd at
+* csa_out's rest level (the amplifier's offset from vdd held by a 1e9 s low-pass). out - out_ref there is what
+* the shaper and the reference leave on their own.
+cdetector_quiet in_quiet vdd 10p
+xbias_quiet vrep_quiet vgf_quiet ib_core_quiet ib_shaper_quiet ib_hold_quiet bias_en vdd vddd 0 bias
+xamplifier_quiet in_quiet csa_rest csa_rest vcal vrep_quiet vgf_quiet ib_core_quiet ib_hold_quiet bias_en settle
++ inject vdd vddd 0 amplifier
+erest_offset offset 0 csa_rest vdd 1
+rrest offset offset_held 1g
+crest offset_held 0 1
+equiet csa_quiet vdd offset_held 0 1
+xshaper_quiet csa_quiet sh_quiet sh_quiet out_quiet out_ref_quiet vgf_quiet ib_shaper_quiet bias_en settle vdd vddd 0
++ shaper
+cload_quiet out_quiet 0 200f
+cload_ref_quiet out_ref_quiet 0 200f
+
 * The charge gain that converts the ripple into electrons comes from the 4 fC pulse of the transient, in
 * the same run as the ac sweep. A discriminator sees out against out_ref, so both are written.
 .control
-save v(out) v(out_ref)
+save v(out) v(out_ref) v(out_quiet) v(out_ref_quiet)
 tran 1n 3u 0 2n
 wrdata pulse.txt v(out)
 wrdata rest.txt v(out) v(out_ref)
@@ -39,5 +55,7 @@ let ripple = mag(v(out))
 wrdata ripple.txt ripple
 let ripple_ref = mag(v(out) - v(out_ref))
 wrdata ripple_ref.txt ripple_ref
+let ripple_shaper = mag(v(out_quiet) - v(out_ref_quiet))
+wrdata ripple_shaper.txt ripple_shaper
 .endc
 .end

@@ -361,11 +361,14 @@ def write_psrr_inputs(folder, offset=0.004):
     write_waveform(folder / "ripple.txt", frequencies, ripple)
     frequencies, ripple = sweep(((5e4, 1.9),))
     write_waveform(folder / "ripple_ref.txt", frequencies, ripple)
+    frequencies, ripple = sweep(((8e6, 0.15),))
+    write_waveform(folder / "ripple_shaper.txt", frequencies, ripple)
 
 
 def psrr_command(folder):
     return ["psrr", str(folder / "ripple.txt"), "--pulse", str(folder / "pulse.txt"), "--reference",
-            str(folder / "ripple_ref.txt"), "--rest", str(folder / "rest.txt"), "--start", "1e-6", "--charge", "4"]
+            str(folder / "ripple_ref.txt"), "--rest", str(folder / "rest.txt"), "--shaper", str(folder / "ripple_shaper.txt"),
+            "--start", "1e-6", "--charge", "4"]
 
 
 def test_psrr_command(tmp_path, capsys):
@@ -378,6 +381,8 @@ def test_psrr_command(tmp_path, capsys):
     assert float(lines["psrr_ref_e_per_mv"]) == pytest.approx(2.0 * 780.19, rel=2e-3)
     assert float(lines["psrr_ref_worst_hz"]) == pytest.approx(5e4, rel=0.03)
     assert float(lines["ref_offset_mv"]) == pytest.approx(4.0, rel=1e-6)
+    assert float(lines["psrr_shaper_e_per_mv"]) == pytest.approx(0.25 * 780.19, rel=2e-3)
+    assert float(lines["psrr_shaper_worst_hz"]) == pytest.approx(8e6, rel=0.03)
 
 
 def test_psrr_reference_offset_keeps_its_sign(tmp_path, capsys):
@@ -403,6 +408,9 @@ def test_psrr_command_fails_on_missing_or_garbled_input(tmp_path):
     assert measure.main(psrr_command(tmp_path)) == 1
     write_psrr_inputs(tmp_path)
     (tmp_path / "ripple_ref.txt").unlink()
+    assert measure.main(psrr_command(tmp_path)) == 1
+    write_psrr_inputs(tmp_path)
+    (tmp_path / "ripple_shaper.txt").unlink()
     assert measure.main(psrr_command(tmp_path)) == 1
     write_psrr_inputs(tmp_path)
     (tmp_path / "rest.txt").write_text("0 0.4 0 0.4\n1e-9 0.4\n")
