@@ -76,20 +76,23 @@ XMinvn en_b bias_en vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.15p ad=0.15p ps=1.6u
 Xshift_en bias_en en_b en_hv en_hv_b vdd vss level_shift
 
 * rest-level reference
-* A copy of the amplifier and the follower with no signal, for the discriminator's threshold. XMin_ref is two
-* fingers of XMin on one finger of XMsink, with one finger of XMcas as its cascode so that its drain sits near
-* fold. Rb_ref and R2_ref keep the ratio of Rb and R2 at a sixth of their length, so sh_ref lies as far below
-* b_ref as sh_out below b. Cref_sh ties sh_ref to vdd, because the rest level follows vdd at every frequency,
-* and it halves out_ref's noise. The footers are narrow to keep the copy's leakage under 10 nA at ff_hot.
+* A copy of the amplifier and the follower with no signal, for the discriminator's threshold. XMin_ref runs at
+* XMin's length and current density on one finger of XMsink, with two fingers of XMcas as its cascode so that
+* its drain sits near fold. Rb_ref and R2_ref keep the ratio of Rb and R2 at a sixth of their length, so sh_ref
+* lies as far below b_ref as sh_out below b. Cref_sh ties sh_ref to vdd, because the rest level follows vdd at
+* every frequency, and it halves out_ref's noise.
+* The sink's power-down switch sits in its drain, where the cascode's second finger takes up its drop; in the
+* source it would cut the sink's current by a seventh. The switch and the footer are narrow to keep the copy's
+* leakage near 10 nA at ff_hot.
 * Mismatch samples are drawn in netlist order, so the copy stays last and leaves every other device's draw.
-XMin_ref fold_ref b_ref vdd vdd sg13_lv_pmos w=13.2u l=0.2u ng=2 as=2p ad=2p ps=14.6u pd=14.6u
-XMsink_ref fold_ref sink_gate sink_foot_ref vss sg13_lv_nmos w=2.7u l=1u as=0.81p ad=0.81p ps=5.8u pd=5.8u
-XMfoot_sink_ref sink_foot_ref en_hv vss vss sg13_lv_nmos w=1.35u l=0.5u as=0.4p ad=0.4p ps=3.3u pd=3.3u
-XMcas_ref sh_ref vcas fold_ref vss sg13_lv_nmos w=5u l=0.5u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XMin_ref fold_ref b_ref vdd vdd sg13_lv_pmos w=15.2u l=0.2u ng=2 as=2.3p ad=2.3p ps=16.6u pd=16.6u
+XMsink_ref sink_top_ref sink_gate vss vss sg13_lv_nmos w=2.7u l=1u as=0.81p ad=0.81p ps=5.8u pd=5.8u
+XMsink_switch_ref fold_ref en_hv sink_top_ref vss sg13_lv_nmos w=1.35u l=0.5u as=0.4p ad=0.4p ps=3.3u pd=3.3u
+XMcas_ref sh_ref vcas fold_ref vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 XRb_ref vdd b_ref vss rppd w=0.5u l=340u
 XR2_ref sh_ref b_ref vss rppd w=0.5u l=100u
 XCref_sh sh_ref vdd cap_cmim w=30u l=30u
-XMsf_ref vdd sh_ref out_ref vss sg13_lv_nmos w=10.5u l=0.5u as=3.15p ad=3.15p ps=21.6u pd=21.6u
+XMsf_ref vdd sh_ref out_ref vss sg13_lv_nmos w=11.25u l=0.5u as=3.4p ad=3.4p ps=23.1u pd=23.1u
 XMfsink_ref out_ref sink_bias ref_foot vss sg13_lv_nmos w=5u l=2u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 XMfoot_ref ref_foot en_hv vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XCref_out out_ref vss cap_cmim w=17u l=17u
