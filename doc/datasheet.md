@@ -21,6 +21,7 @@ signoff/core.toml` and `signoff run signoff/aarix.toml`, both SIGNOFF PASS), unl
  in --(detector)----+--------+--[ csa: M1 + folded cascode ]--+-- csa_out --Rs--(C1 || Rpz)--+--[ shaper amplifier, R2 || C2 ]--+-- sh_out --[ NMOS follower ]-- out
                              ^ settle switch across Cf        |
                      replica M1r -> vrep                      +-- Cout
+ [ rest-level replica of the shaper amplifier and follower, no signal ] -- out_ref
  [ bias ] currents, vgf, power-down; [ hold reference ] always on
  [ sequencer ] clk rst_n enable test -> bias_en, settle, inject, ready
 ```
@@ -36,6 +37,7 @@ not have to be recharged through Rf at wake-up.
 |---|---|---|
 | in | analog input | Detector strip; positive charge (holes) gives a positive pulse at out |
 | out | analog output | Shaped pulse into 200 fF, 8.4 mV/fC at typical |
+| out_ref | analog output | out's rest level with no signal, into 200 fF; refer the discriminator's threshold to it |
 | vcal | analog input | Calibration line; a step of 160 mV injects 4 fC through 25 fF while inject is high |
 | clk | digital input | 40 MHz chip clock |
 | rst_n | digital input | Asynchronous reset, active low |
@@ -56,7 +58,7 @@ not have to be recharged through Rf at wake-up.
 | Detector capacitance | 0 to 20 pF, specified at 10 pF |
 | Detector leakage | up to 10 nA a strip (strip testbench) |
 | Detector return | vdd (backplane and strip bias decoupled to the channel's analog supply) |
-| Load at out | 200 fF |
+| Load at out and at out_ref | 200 fF each |
 | Clock | 40 MHz |
 
 The source of M1 is vdd, so the detector must return to vdd. With the detector on ground, vdd ripple appears
@@ -164,11 +166,17 @@ over the mismatch samples of all three corners.
 ![supply rejection](plots/psrr.png)
 
 With the detector returned to vdd, a ripple on vdd appears at out as 920 to 1,050 electrons at the input for
-each millivolt, worst between 1.9 and 4.7 MHz, and about 700 e per mV below 100 kHz. M1's gate-drain overlap
-(about 0.7 pF) goes to the fold node, and the core bias lets that node follow 0.6 of vdd, so the overlap sees
-only part of the ripple. Before that, with the fold node held to ground, the figure was about 4,000 e per mV
-(run of efa07dc). The stretch target of 400 e per mV is not met. A cascode on M1's drain referred to vdd would
-remove the rest of that path, but it changes the drawn core and is not built.
+each millivolt, worst between 1.9 and 4.7 MHz, and about 700 e per mV below 100 kHz. Below the band out's rest
+level follows vdd, and out_ref follows it the same way, so a discriminator whose threshold is referred to out_ref
+sees the rest-level part only as 6 to 7 e per mV at 10 kHz. In the band M1's gate-drain overlap (about 0.7 pF) goes
+to the fold node, which follows 0.6 of vdd, so the overlap sees 40% of the ripple. Between out and out_ref that part
+reads 1,150 to 1,660 e per mV, worst between 0.6 and 0.84 MHz, against the target of 400. On out alone it partly
+cancels the rest-level part, which is why out alone reads lower. A cascode on M1's drain referred to vdd would
+remove it, and behind a charge amplifier free of ripple out - out_ref reads 186 to 210 e per mV. Figures from
+`signoff sim signoff/aarix.toml psrr --corner tt,ss_cold,ff_hot` on commit dcb57f2.
+
+At rest out - out_ref is -0.5, -4.3 and +2.8 mV at tt, ss_cold and ff_hot (the same runs), at most 0.55 fC at
+the input.
 
 ## Recovery after large pulses and rate
 

@@ -200,8 +200,8 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 |---|--:|--:|--:|--:|--:|--:|---|
 | XMpz | 19 | 10 | 19 | 0.00385 | - | 0.000203 | pmos_tt, 10 um |
 | XMpz_n | 2 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
-| XMpz_p | 2 | 0.13 | 1 | 0.00385 | - | 0.00192 | pmos_tt, 0.13 um |
-| XMin | 158.4 | 0.2 | 24 | 80.9 | 22.7 | 0.51 | pmos_tt, 0.13 um |
+| XMpz_p | 2 | 0.13 | 1 | 0.00385 | - | 0.00193 | pmos_tt, 0.13 um |
+| XMin | 158.4 | 0.2 | 24 | 80.8 | 22.7 | 0.51 | pmos_tt, 0.13 um |
 | XMsink | 27 | 1 | 10 | 101 | 11.4 | 3.75 | nmos_tt, 1 um |
 | XMcas | 50 | 0.5 | 10 | 20.3 | 25.8 | 0.407 | nmos_tt, 0.5 um |
 | XMload | 64 | 1 | 8 | 20 | 17.3 | 0.312 | pmos_tt, 1 um |
@@ -225,4 +225,11 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | Xshift_en.XMn1 | 1 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | Xshift_en.XMn2 | 1 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | Xshift_en.XMp1 | 0.3 | 0.3 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
-| Xshift_en.XMp2 | 0.3 | 0.3 | 1 | 0.00252 | - | 0.00841 | pmos_tt, 0.5 um |
+| Xshift_en.XMp2 | 0.3 | 0.3 | 1 | 0.00275 | - | 0.00917 | pmos_tt, 0.5 um |
+| XMin_ref | 15.2 | 0.2 | 2 | 7.86 | 22.6 | 0.517 | pmos_tt, 0.13 um |
+| XMsink_ref | 2.7 | 1 | 1 | 10.1 | 11.4 | 3.75 | nmos_tt, 1 um |
+| XMsink_switch_ref | 1.35 | 0.5 | 1 | 10.1 | - | 7.5 | nmos_tt, 0.5 um |
+| XMcas_ref | 10 | 0.5 | 2 | 2.26 | 28.0 | 0.226 | nmos_tt, 0.5 um |
+| XMsf_ref | 11.25 | 0.5 | 1 | 2.39 | 29.1 | 0.213 | nmos_tt, 0.5 um |
+| XMfsink_ref | 5 | 2 | 1 | 2.39 | 18.5 | 0.478 | nmos_tt, 2 um |
+| XMfoot_ref | 0.5 | 0.5 | 1 | 2.39 | - | 4.78 | nmos_tt, 0.5 um |
