@@ -179,7 +179,7 @@ the entry.
   leakage to 17 nA through the stacked NMOS. A narrow footer (1.35/0.5 um) in the sink's source cut the sink's
   current by 14% and moved out_ref by 10 mV. Fixed by narrow switches in the sink's drain (1.35/0.5 um, its drop
   taken up by a cascode of two fingers) and under the follower sink (0.5/0.5 um), which leave about 11 nA in a
-  powered-down probe deck at ff_hot.
+  powered-down probe deck at ff_hot. The power testbench then read 4.260 uA at ff_hot (on dcb57f2).
 - **pz_tail at 1.0027% in one ss_cold mismatch sample with out_ref in the middle of the shaper's netlist,**
   against 0.990% before (`signoff sim signoff/aarix.toml pulse --corner ss_cold`). Mismatch samples are drawn in
   netlist order, so the new devices re-drew every device after them. Fixed by placing the copy last in the block,
