@@ -84,9 +84,9 @@ um finger of the follower sink) gives out_ref. A 0.9 pF capacitor ties sh_ref to
 vdd at every frequency, and it halves out_ref's noise. The sink's power-down switch sits in its drain and the
 follower sink has a footer, both narrow. The copy draws 12.5 uA at tt and leaks about 11 nA at ff_hot while powered
 down. The power testbench reads 1.320 mW at tt and 4.260 uA powered down at ff_hot (`signoff sim signoff/aarix.toml
-power --corner tt` and `--corner ff_hot` on commit dcb57f2), against 1.306 mW and 4.249 uA before. It stands last
-in the shaper's netlist, because mismatch samples are drawn in netlist order and a device placed earlier re-draws
-every sample after it.
+power --corner tt` and `--corner ff_hot` on commit dcb57f2), against 1.306 mW and 4.249 uA in the results table
+below. The copy stands last in the shaper's netlist, because mismatch samples are drawn in netlist order and a
+device placed earlier re-draws every sample after it.
 
 | Figure, psrr testbench on commit dcb57f2 | tt | ss_cold | ff_hot |
 |---|---|---|---|
