@@ -1,6 +1,6 @@
 * Aarix shaper: pole-zero-cancelled CR-RC stage and output follower
 
-.subckt shaper csa_out sh_out sh_fb out vgf ib_shaper bias_en settle vdd vddd vss
+.subckt shaper csa_out sh_out sh_fb out out_ref vgf ib_shaper bias_en settle vdd vddd vss
 
 * input network
 XRs csa_out a vss rppd w=0.5u l=94.3u
@@ -75,6 +75,28 @@ XMinvp en_b bias_en vddd vddd sg13_lv_pmos w=1u l=0.3u as=0.3p ad=0.3p ps=2.6u p
 XMinvn en_b bias_en vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xshift_en bias_en en_b en_hv en_hv_b vdd vss level_shift
 
+* rest-level reference
+* A copy of the amplifier and the follower with no signal, for the discriminator's threshold. XMin_ref runs at
+* XMin's length and current density on one finger of XMsink, with two fingers of XMcas as its cascode so that
+* its drain sits near fold. Rb_ref and R2_ref keep the ratio of Rb and R2 at a sixth of their length, so sh_ref
+* lies as far below b_ref as sh_out below b. Cref_sh ties sh_ref to vdd, because the rest level follows vdd at
+* every frequency, and it halves out_ref's noise.
+* The sink's power-down switch sits in its drain, where the cascode's second finger takes up its drop; in the
+* source it would cut the sink's current by a seventh. The switch and the footer are narrow to keep the copy's
+* leakage near 10 nA at ff_hot.
+* Mismatch samples are drawn in netlist order, so the copy stays last and leaves every other device's draw.
+XMin_ref fold_ref b_ref vdd vdd sg13_lv_pmos w=15.2u l=0.2u ng=2 as=2.3p ad=2.3p ps=16.6u pd=16.6u
+XMsink_ref sink_top_ref sink_gate vss vss sg13_lv_nmos w=2.7u l=1u as=0.81p ad=0.81p ps=5.8u pd=5.8u
+XMsink_switch_ref fold_ref en_hv sink_top_ref vss sg13_lv_nmos w=1.35u l=0.5u as=0.4p ad=0.4p ps=3.3u pd=3.3u
+XMcas_ref sh_ref vcas fold_ref vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XRb_ref vdd b_ref vss rppd w=0.5u l=340u
+XR2_ref sh_ref b_ref vss rppd w=0.5u l=100u
+XCref_sh sh_ref vdd cap_cmim w=30u l=30u
+XMsf_ref vdd sh_ref out_ref vss sg13_lv_nmos w=11.25u l=0.5u as=3.4p ad=3.4p ps=23.1u pd=23.1u
+XMfsink_ref out_ref sink_bias ref_foot vss sg13_lv_nmos w=5u l=2u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XMfoot_ref ref_foot en_hv vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XCref_out out_ref vss cap_cmim w=17u l=17u
+
 * wire loads
 cw_a a vss 10f
 cw_b b vss 10f
@@ -82,6 +104,7 @@ cw_fold fold vss 10f
 cw_sh_out sh_out vss 20f
 cw_sh_fb sh_fb vss 10f
 cw_out out vss 30f
+cw_out_ref out_ref vss 20f
 cw_ib_shaper ib_shaper vss 20f
 cw_sink_gate sink_gate vss 10f
 
