@@ -10,7 +10,7 @@ CONFIG := signoff/aarix.toml
 SEQ := build/seq
 export TMPDIR ?= /tmp
 
-BENCHES := enc pulse inl inject wake power stability bias strip hold wake_strip psrr
+BENCHES := enc pulse inl inject wake power stability bias strip hold wake_strip pileup psrr
 
 .PHONY: all tables sizing crossings noise logic strip layout picture check test signoff demo clean $(addprefix bench-,$(BENCHES))
 

@@ -66,15 +66,20 @@ def read_values(path, names):
 
 # pulse response
 
-def read_pair(path):
-    """Times and two waveforms from a wrdata file of two vectors (time, first, time, second)."""
-    rows = read_columns(path, 4)
-    if any(row[0] != row[2] for row in rows):
-        raise MeasureError(f"{path}: the two vectors have different times")
+def read_vectors(path, count):
+    """Times and `count` waveforms from a wrdata file of that many vectors (time, value, time, value, ...)."""
+    rows = read_columns(path, 2 * count)
+    if any(row[2 * k] != row[0] for row in rows for k in range(1, count)):
+        raise MeasureError(f"{path}: the vectors have different times")
     times = [row[0] for row in rows]
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError(f"{path}: time runs backwards")
-    return times, [row[1] for row in rows], [row[3] for row in rows]
+    return times, *([row[2 * k + 1] for row in rows] for k in range(count))
+
+
+def read_pair(path):
+    """Times and two waveforms from a wrdata file of two vectors (time, first, time, second)."""
+    return read_vectors(path, 2)
 
 
 def baseline(times, volts, start, span=200e-9):
@@ -134,6 +139,19 @@ def pz_voltage_mv(times, a_volts, b_volts, start, baseline_span=200e-9):
     """Mean voltage across Rpz, v(a) - v(b), before the charge arrives."""
     difference = [a - b for a, b in zip(a_volts, b_volts)]
     return baseline(times, difference, start, baseline_span) * 1e3
+
+
+def resample(times, volts, grid):
+    """The waveform linearly interpolated at every time of grid, which must lie inside it and run forwards."""
+    if grid and not times[0] <= grid[0] <= grid[-1] <= times[-1]:
+        raise MeasureError(f"the waveform runs from {times[0]:g} to {times[-1]:g} s and does not cover the grid")
+    values, k = [], 1
+    for when in grid:
+        while k < len(times) - 1 and times[k] < when:
+            k += 1
+        t0, t1, v0, v1 = times[k - 1], times[k], volts[k - 1], volts[k]
+        values.append(v1 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0))
+    return values
 
 
 def gain_mv_per_fc(amplitude, charge_fc):
@@ -311,6 +329,46 @@ def run_wake(arguments):
     print(f"wake_error_pct = {error_pct(early, settled):.6g}")
 
 
+def run_wake_strip(arguments):
+    times, early, settled = read_pair(arguments.file)
+    early_amplitude, _ = pulse(times, early, arguments.start)
+    settled_amplitude, _ = pulse(times, settled, arguments.start)
+    print(f"gain_mv_per_fc = {gain_mv_per_fc(settled_amplitude, arguments.charge):.6g}")
+    signed = (early_amplitude - settled_amplitude) / settled_amplitude * 100
+    print(f"wake_error_pct = {abs(signed):.6g}")
+    print(f"wake_error_signed_pct = {signed:.6g}")
+
+    # rest levels just before the pulse, the waking channel against the settled one
+    node_times, woken_in, settled_in, woken_csa, settled_csa = read_vectors(arguments.nodes, 4)
+    input_offset = baseline(node_times, woken_in, arguments.start) - baseline(node_times, settled_in, arguments.start)
+    csa_offset = baseline(node_times, woken_csa, arguments.start) - baseline(node_times, settled_csa, arguments.start)
+    print(f"input_offset_mv = {input_offset * 1e3:.6g}")
+    print(f"csa_out_offset_mv = {csa_offset * 1e3:.6g}")
+
+    # The shift is out's settled rest level less its level before the pulse, as charge at the settled gain.
+    shift = baseline(times, settled, arguments.start) - baseline(times, early, arguments.start)
+    shift_fc = shift / settled_amplitude * arguments.charge
+    print(f"baseline_shift_fc = {abs(shift_fc):.6g}")
+    print(f"baseline_shift_signed_fc = {shift_fc:.6g}")
+
+
+def run_pileup(arguments):
+    folder = Path(arguments.folder)
+    times, both = read_waveform(folder / "pileup_both.txt")
+    first_times, first = read_waveform(folder / "pileup_first.txt")
+    second_times, second = read_waveform(folder / "pileup_second.txt")
+    first = resample(first_times, first, times)
+    second = resample(second_times, second, times)
+    remainder = [b - f for b, f in zip(both, first)]
+
+    alone, _ = pulse(times, second, arguments.second_start)
+    after, _ = pulse(times, remainder, arguments.second_start)
+    signed = (after - alone) / alone * 100
+    print(f"pileup_gain_mv_per_fc = {gain_mv_per_fc(alone, arguments.charge):.6g}")
+    print(f"memory_pct = {abs(signed):.6g}")
+    print(f"memory_signed_pct = {signed:.6g}")
+
+
 def run_startup(arguments):
     worst = 0.0
     for path, start, name in ((arguments.release, arguments.release_start, "release"), (arguments.ramp, arguments.ramp_start, "ramp")):
@@ -400,6 +458,18 @@ def main(argv=None):
     one.add_argument("--late", type=float, required=True)
     one.add_argument("--charge", type=float, required=True)
     one.set_defaults(run=run_wake)
+    one = commands.add_parser("wake_strip")
+    one.add_argument("file", help="wrdata file of out on the waking strip and on the settled one")
+    one.add_argument("--nodes", required=True,
+                     help="wrdata file of in and csa_out, each on the waking strip and then on the settled one")
+    one.add_argument("--start", type=float, required=True)
+    one.add_argument("--charge", type=float, required=True)
+    one.set_defaults(run=run_wake_strip)
+    one = commands.add_parser("pileup")
+    one.add_argument("folder", help="folder of pileup_both.txt, pileup_first.txt and pileup_second.txt")
+    one.add_argument("--second-start", type=float, required=True)
+    one.add_argument("--charge", type=float, required=True, help="charge of the second pulse, fC")
+    one.set_defaults(run=run_pileup)
     one = commands.add_parser("startup")
     one.add_argument("--release", required=True)
     one.add_argument("--release-start", type=float, required=True)

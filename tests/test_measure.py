@@ -349,3 +349,98 @@ def test_psrr_command_fails_on_missing_or_garbled_input(tmp_path):
     write_waveform(tmp_path / "ripple.txt", frequencies[:50], ripple[:50])
     write_waveform(tmp_path / "pulse.txt", times, volts)
     assert measure.main(command) == 1
+
+
+def write_vectors(path, times, *vectors):
+    path.write_text("".join(" ".join(f"{t:.9e} {v[k]:.9e}" for v in vectors) + "\n" for k, t in enumerate(times)))
+
+
+def wake_strip_files(folder, early_amplitude, early_rest, woken_in=0.700):
+    times, early = crrc(early_amplitude, 11e-6, baseline=early_rest, stop=13.5e-6, step=5e-9)
+    _, settled = crrc(0.030, 11e-6, baseline=0.414, stop=13.5e-6, step=5e-9)
+    write_vectors(folder / "wake_strip.txt", times, early, settled)
+    flat = [[level] * len(times) for level in (woken_in, 0.710, 0.650, 0.690)]
+    write_vectors(folder / "nodes.txt", times, *flat)
+    return ["wake_strip", str(folder / "wake_strip.txt"), "--nodes", str(folder / "nodes.txt"),
+            "--start", "11e-6", "--charge", "4"]
+
+
+def test_wake_strip_against_the_settled_strip(tmp_path, capsys):
+    assert measure.main(wake_strip_files(tmp_path, 0.0291, 0.400)) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["gain_mv_per_fc"]) == pytest.approx(7.5, rel=2e-3)
+    assert float(lines["wake_error_pct"]) == pytest.approx(3.0, abs=0.05)
+    assert float(lines["wake_error_signed_pct"]) == pytest.approx(-3.0, abs=0.05)
+    assert float(lines["input_offset_mv"]) == pytest.approx(-10.0, abs=1e-6)
+    assert float(lines["csa_out_offset_mv"]) == pytest.approx(-40.0, abs=1e-6)
+    # 14 mV at 7.5 mV/fC
+    assert float(lines["baseline_shift_fc"]) == pytest.approx(1.8667, rel=2e-3)
+    assert float(lines["baseline_shift_signed_fc"]) == pytest.approx(1.8667, rel=2e-3)
+
+
+def test_wake_strip_keeps_the_signs_the_other_way(tmp_path, capsys):
+    assert measure.main(wake_strip_files(tmp_path, 0.0312, 0.420, woken_in=0.716)) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(lines["wake_error_pct"]) == pytest.approx(4.0, abs=0.05)
+    assert float(lines["wake_error_signed_pct"]) == pytest.approx(4.0, abs=0.05)
+    assert float(lines["input_offset_mv"]) == pytest.approx(6.0, abs=1e-6)
+    assert float(lines["baseline_shift_fc"]) == pytest.approx(0.8, rel=2e-3)
+    assert float(lines["baseline_shift_signed_fc"]) == pytest.approx(-0.8, rel=2e-3)
+
+
+def test_wake_strip_fails_on_missing_or_garbled_input(tmp_path):
+    command = wake_strip_files(tmp_path, 0.0291, 0.400)
+    (tmp_path / "nodes.txt").unlink()
+    assert measure.main(command) == 1
+    command = wake_strip_files(tmp_path, 0.0291, 0.400)
+    text = (tmp_path / "nodes.txt").read_text().splitlines()
+    (tmp_path / "nodes.txt").write_text("\n".join(line.rsplit(" ", 2)[0] for line in text) + "\n")
+    assert measure.main(command) == 1
+    command = wake_strip_files(tmp_path, 0.0291, 0.400)
+    (tmp_path / "wake_strip.txt").write_text((tmp_path / "wake_strip.txt").read_text().replace("e-01", "e-0x", 1))
+    assert measure.main(command) == 1
+    # a waveform that ends before the pulse
+    (tmp_path / "wake_strip.txt").write_text("0 0.4 0 0.4\n1e-6 0.4 1e-6 0.4\n2e-6 0.4 2e-6 0.4\n")
+    assert measure.main(command) == 1
+
+
+def first_pulse(t):
+    """16 fC at 1 us with a slow tail."""
+    x = (t - 1e-6) / TAU
+    return 0.4 + (0.128 * x * math.exp(1 - x) + 0.002 * math.exp(-(t - 1e-6) / 3e-6) if x > 0 else 0.0)
+
+
+def pileup_files(folder, memory_share):
+    """Runs of a 16 fC pulse at 1 us, a 4 fC pulse at 3 us, and both, in which the second pulse reads memory_share
+    larger. The lone 16 fC run is on a grid of its own, so the post must interpolate."""
+    times, second = crrc(0.032, 3e-6, stop=5e-6, step=1e-9)
+    _, boosted = crrc(0.032 * (1 + memory_share), 3e-6, stop=5e-6, step=1e-9)
+    write_waveform(folder / "pileup_both.txt", times, [first_pulse(t) + b - 0.4 for t, b in zip(times, boosted)])
+    other = [k * 0.7e-9 for k in range(int(5.01e-6 / 0.7e-9))]
+    write_waveform(folder / "pileup_first.txt", other, [first_pulse(t) for t in other])
+    write_waveform(folder / "pileup_second.txt", times, second)
+    return ["pileup", str(folder), "--second-start", "3e-6", "--charge", "4"]
+
+
+def test_pileup_memory_of_either_sign(tmp_path, capsys):
+    for share in (0.045, -0.02):
+        assert measure.main(pileup_files(tmp_path, share)) == 0
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+        assert float(lines["pileup_gain_mv_per_fc"]) == pytest.approx(8.0, rel=2e-3)
+        assert float(lines["memory_signed_pct"]) == pytest.approx(share * 100, abs=0.05)
+        assert float(lines["memory_pct"]) == pytest.approx(abs(share) * 100, abs=0.05)
+
+
+def test_pileup_fails_on_a_missing_run(tmp_path):
+    command = pileup_files(tmp_path, 0.01)
+    (tmp_path / "pileup_first.txt").unlink()
+    assert measure.main(command) == 1
+    command = pileup_files(tmp_path, 0.01)
+    (tmp_path / "pileup_second.txt").write_text("0 0.4\n1e-9 0.4\n2e-9 0.4x\n")
+    assert measure.main(command) == 1
+
+
+def test_resample_interpolates_and_refuses_to_extrapolate():
+    assert measure.resample([0.0, 1.0, 2.0], [0.0, 2.0, 6.0], [0.5, 1.0, 1.5]) == pytest.approx([1.0, 2.0, 4.0])
+    with pytest.raises(measure.MeasureError):
+        measure.resample([0.0, 1.0, 2.0], [0.0, 2.0, 6.0], [0.5, 2.5])

@@ -217,7 +217,8 @@ the models and the cells, and `benches/measure.py` turns what a deck writes into
 | inl | channel, 0.5 to 16 fC | inl_pct_fs | inl |
 | inject | channel, injection against a current pulse | inj_error_pct | injection |
 | wake | top level, sequencer in Icarus through d_cosim, pulses 10 and 25 us after enable | gain_mv_per_fc, wake_error_pct | wake_up, function_tt, function, wake_split_supply |
-| wake_strip | the same on the nine-strip network after a long power-down | wake_error_pct | wake_strip, wake_strip_slow_hot |
+| wake_strip | the same on the nine-strip network after a long power-down, against a second channel on its own strip network, enabled and settled from the operating point | wake_error_pct, baseline_shift_fc, input_offset_mv, csa_out_offset_mv | wake_strip, wake_strip_slow_hot, wake_baseline, wake_baseline_slow_hot |
+| pileup | channel, 16 fC at 1 us and 4 fC at 3 us, and each alone | memory_pct | gain_memory |
 | power | top level, sequencer as kit cells at transistor level, 4.5 us | pd_current_ua, power_mw | powerdown_current, active_power |
 | stability | channel, both loops opened by Middlebrook probes | csa_pm_deg, shaper_pm_deg | csa_stability, shaper_stability |
 | bias | bias from power-down release and from a supply ramp | startup_us, hold_startup_us | bias_startup, hold_startup |

@@ -131,11 +131,36 @@ the entry.
   (`signoff sim signoff/aarix.toml wake_strip --corner tt`).
 - **A replica hold over a resistor tracked M1 badly over the corners.** With 1.2 mm of rppd the held input sat
   2 mV below the active level at tt, 12.5 mV above at ss_cold and 21 mV below at ff_hot; rhigh spread further.
-  A held level above the active one is the harmful side: a strip wake-up deck with ideal enable and settle at
-  tt (not kept in the tree) gave 1.5% at 7.6 mV above, 8.6% at 13.7 mV above and 127% at 19 mV above, but only
-  0.65% at 55 mV below. The resistor's current follows vdd and its own corner, while M1's current comes from the
-  bias block and holds within 2%. Fixed by drawing the hold current through a 1.05/100 um NMOS with its gate on
-  vdd, which gave 15, 7 and 20 mV below at tt, ss_cold and ff_hot (`signoff sim signoff/aarix.toml hold`).
+  A strip wake-up deck with ideal enable and settle at tt (not kept in the tree) gave 1.5% at 7.6 mV above,
+  8.6% at 13.7 mV above and 127% at 19 mV above, but only 0.65% at 55 mV below. That deck compared the early
+  pulse with one 15 us later, both inside the strip's recharge of about 1 ms, so it showed that a hold above the
+  active level is the worse side but not that a hold below it is benign. Against a settled strip a hold 7 to
+  24 mV below costs 3 to 9% (the entry on the settled reference below). The resistor's current follows vdd and
+  its own corner, while M1's current comes from the bias block and holds within 2%. Fixed by drawing the hold
+  current through a 1.05/100 um NMOS with its gate on vdd, which gave 15, 7 and 20 mV below at tt, ss_cold and
+  ff_hot (`signoff sim signoff/aarix.toml hold`).
+- **The wake_strip row could not see a wake-up error that lasts a millisecond.** The testbench compared the
+  pulse 10 us after enable with one 25 us after enable, and both lie inside the strip's recharge (10 MOhm bias
+  resistors against about 110 pF of coupling). With a second channel on its own strip network, enabled and
+  settled from the operating point of the same transient, the 10 us pulse reads low at every corner, and out
+  rests below its settled level (`signoff sim signoff/aarix.toml wake_strip --corner tt,ff_hot` and
+  `--corner ss_cold` on 2a64046 with only the testbench and its post changed):
+
+  | Corner | Wake-up error | in before the pulse | csa_out before the pulse | Shift of out | Shift as charge |
+  |---|---|---|---|---|---|
+  | tt | -4.11% | -1.1 mV | +41.8 mV | 14.1 mV | 1.85 fC |
+  | ss_cold | -3.97% | +0.5 mV | +38.4 mV | 11.5 mV | 1.61 fC |
+  | ff_hot | -8.66% | -3.1 mV | +42.4 mV | 17.7 mV | 2.24 fC |
+  | ss_cold at 85 C | -2.96% | +0.9 mV | +48.3 mV | 14.8 mV | 2.21 fC |
+
+  The offsets are the waking channel's levels against the settled one's just before the pulse, and the shift is
+  the settled rest level of out less the waking one. The hold leaves the input 7 to 24 mV below its active level.
+  After enable the charge amplifier pulls the input up within microseconds, and the central strip's implant then
+  recharges through its 10 MOhm bias resistor, so a current near 2 nA flows through Rf for about a millisecond.
+  It holds csa_out about 40 mV above the input, where the triode Rf conducts faster than its small-signal
+  resistance, so the charge amplifier's tail decays faster than Rpz cancels and the pulse reads low. The same
+  current reaches out through Rs, Rpz and the shaper. The rows wake_strip and wake_strip_slow_hot now use the
+  settled reference, and wake_baseline and wake_baseline_slow_hot bound the shift at 0.5 fC.
 - **The held input sat 87 mV above its active level at tt.** In power-down vgf is low, so Rpz is fully on and
   tied csa_out through Rs to node B at vdd; Rf then pulled the held input up. Fixed by a transmission gate in
   series with Rpz that opens while powered down.
