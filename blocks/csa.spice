@@ -42,7 +42,7 @@ XCout csa_out vss cap_cmim w=18u l=18u
 
 * input hold in power-down
 * XMhold is M1 at its own length and near its current density, fed by the always-on hold current of the bias
-* block, so in powers down a little below its active level. The gate passes it to in only while powered down.
+* block, so in powers down within a few mV of its active level. The gate passes it to in only while powered down.
 XMhold ib_hold ib_hold vdd vdd sg13_lv_pmos w=4u l=0.35u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMhold_n in en_hv_b ib_hold vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMhold_p in en_hv ib_hold vdd sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u

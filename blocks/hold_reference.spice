@@ -22,9 +22,11 @@ XR2 ctat_source vss vss rppd w=0.5u l=6000u
 XMP4 ctat_p ctat_p vdd vdd sg13_lv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * mix and output
+* Four parts of the Vgs-over-rppd current to one of the beta multiplier's make the hold current fall at the
+* fast corner as M1's density does, which keeps the held input within a few mV of its active level.
 XMO1 mix beta_drain vdd vdd sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMO2 mix ctat_p vdd vdd sg13_lv_pmos w=3u l=4u ng=3 as=0.45p ad=0.45p ps=4u pd=4u
+XMO2 mix ctat_p vdd vdd sg13_lv_pmos w=4u l=4u ng=4 as=0.6p ad=0.6p ps=5.2u pd=5.2u
 XMH1 mix mix vss vss sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMH2 ib_hold mix vss vss sg13_lv_nmos w=10u l=4u ng=10 as=1.5p ad=1.5p ps=12u pd=12u
+XMH2 ib_hold mix vss vss sg13_lv_nmos w=7u l=4u ng=7 as=1.05p ad=1.05p ps=8.8u pd=8.8u
 
 .ends hold_reference
