@@ -27,8 +27,10 @@ signoff/core.toml` and `signoff run signoff/aarix.toml`, both SIGNOFF PASS), unl
 
 The input device M1 (2000/0.35 um, about 750 uA) has its source on vdd, and a replica at 1/16 of its current sets
 the level at which the shaper's input runs, so that Rpz sees the same voltages as Rf. While the channel is powered
-down, an always-on reference of about 1.9 uA holds the input 2 to 25 mV below its active level, so the strip does
-not have to be recharged through Rf at wake-up.
+down, an always-on reference of about 1.7 uA holds the input within a few mV of its active level (1.7 to 5.2 mV
+below it at the three corners), so the strip does not have to be recharged through Rf at wake-up. Out then rests
+within 0.41 fC of its settled level 10 us after enable on the strip, and a pulse reads within 1.2% of its settled
+amplitude (`signoff sim signoff/aarix.toml wake_strip --corner tt,ss_cold,ff_hot` on c6d9e42).
 
 ## Ports
 

@@ -161,6 +161,52 @@ the entry.
   resistance, so the charge amplifier's tail decays faster than Rpz cancels and the pulse reads low. The same
   current reaches out through Rs, Rpz and the shaper. The rows wake_strip and wake_strip_slow_hot now use the
   settled reference, and wake_baseline and wake_baseline_slow_hot bound the shift at 0.5 fC.
+
+  Fixed by centring the hold. Most of its spread came from process, because the hold reference's current rose at
+  the fast corner while M1's density fell. The hold reference now mixes four parts of its Vgs-over-rppd current
+  with one of its beta-multiplier current (three before), and its output mirror is 7:1 (10:1 before), so the hold
+  current is about 12% lower. The held input then sits 3.3, 1.7 and 5.2 mV below its active level at tt, ss_cold
+  and ff_hot and between 9.2 mV below and 1.4 mV above at the six crossings, against 8 to 21 mV below before
+  (`signoff sim signoff/aarix.toml hold` and `tools/crossings.sh hold`). Mixes of 1:5 and 1:6 at other mirror
+  ratios gave a wider spread over temperature. The wake_strip testbench then gives
+  (`signoff sim signoff/aarix.toml wake_strip --corner tt,ss_cold,ff_hot` on c6d9e42):
+
+  | Corner | Hold offset | Wake-up error | csa_out before the pulse | Shift as charge |
+  |---|---|---|---|---|
+  | tt | -3.3 mV | -0.78% | +11.2 mV | 0.30 fC |
+  | ss_cold | -1.7 mV | -0.85% | +13.4 mV | 0.41 fC |
+  | ff_hot | -5.2 mV | -1.13% | +6.7 mV | 0.24 fC |
+  | ss_cold at 85 C | +1.4 mV | +0.31% | -1.2 mV | -0.15 fC |
+- **A series stack of Rf units did not widen Rf's linear range.** Four units of 1/2.5 um in series on vgf, in
+  place of the single 1/10 um device, were meant to carry four times the current at the same resistance. A DC
+  sweep of both at tt, with vgf from a replica at 1 nA a unit and the input at its active level (a scratch deck,
+  not kept in the tree), gave 27.0 MOhm and 30.2 MOhm at zero volts, 0.86 and 0.77 nA with the feedback end
+  50 mV below the input, and 4.61 and 4.18 nA with it 50 mV above. MOS devices in series with one gate act as a
+  single device of their summed length, and in weak inversion a triode device's current limit times its
+  small-signal resistance is near kT/q whatever its shape. Only more gate drive (moderate inversion, a narrower
+  and longer device) widens the range, and vgf has little room for it at ss_cold. The hold was centred instead
+  (the entry on the settled reference above), and Rf stays one device.
+- **The hold's mismatch moves out's rest level after wake-up by more than 0.5 fC.** Open. The wake_strip
+  testbench with three hold references at each corner (as on b4a759e, a 1:5 mix with a 6:1 mirror in a scratch
+  copy, and as built on c6d9e42) maps the held input's offset to the shift of out's rest level 10 us after
+  enable. The shift falls as the hold rises, by the slope below, and crosses zero slightly off the active level:
+
+  | Corner | Shift per mV of hold offset | Offset of zero shift | Offsets within 0.5 fC |
+  |---|---|---|---|
+  | tt | 0.164 fC | -1.5 mV | -4.6 to +1.5 mV |
+  | ss_cold | 0.186 fC | +0.5 mV | -2.2 to +3.2 mV |
+  | ff_hot | 0.143 fC | -3.7 mV | -7.2 to -0.2 mV |
+  | ss_cold at 85 C | 0.214 fC | +0.6 mV | -1.7 to +2.9 mV |
+  | ff_hot at -20 C | 0.143 fC (ff_hot's) | -3.0 mV | -6.5 to +0.5 mV |
+
+  The slopes are least-squares lines through the three runs. The last line rests on one run (0.89 fC and -2.69%
+  at a hold offset of -9.2 mV, `signoff sim signoff/aarix.toml wake_strip --corner ff_hot --at temp=-20` on
+  c6d9e42) and ff_hot's slope. Under 10 mismatch samples the hold offset has a sigma of 3.4 mV at each corner
+  (-8.2 to +3.0 mV at tt, -6.7 to +4.5 mV at ss_cold, -10.1 to +1.0 mV at ff_hot, `signoff sim
+  signoff/aarix.toml hold` on c6d9e42), so centring alone leaves up to about 1.5 fC at three sigma. The rows
+  input_hold, input_hold_slow_hot and input_hold_fast_cold now carry these windows, and input_hold (under
+  mismatch) and input_hold_fast_cold (-9.2 mV at the nominal) miss them. A slow baseline holder around the shaper
+  would make the shift insensitive to the hold and is the remaining fix. It is not built.
 - **The held input sat 87 mV above its active level at tt.** In power-down vgf is low, so Rpz is fully on and
   tied csa_out through Rs to node B at vdd; Rf then pulled the held input up. Fixed by a transmission gate in
   series with Rpz that opens while powered down.
