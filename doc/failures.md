@@ -144,7 +144,7 @@ the entry.
   resistors against about 110 pF of coupling). With a second channel on its own strip network, enabled and
   settled from the operating point of the same transient, the 10 us pulse reads low at every corner, and out
   rests below its settled level (`signoff sim signoff/aarix.toml wake_strip --corner tt,ff_hot` and
-  `--corner ss_cold` on 2a64046 with only the testbench and its post changed):
+  `--corner ss_cold` on b4a759e, before the hold change):
 
   | Corner | Wake-up error | in before the pulse | csa_out before the pulse | Shift of out | Shift as charge |
   |---|---|---|---|---|---|
@@ -154,7 +154,8 @@ the entry.
   | ss_cold at 85 C | -2.96% | +0.9 mV | +48.3 mV | 14.8 mV | 2.21 fC |
 
   The offsets are the waking channel's levels against the settled one's just before the pulse, and the shift is
-  the settled rest level of out less the waking one. The hold leaves the input 7 to 24 mV below its active level.
+  the settled rest level of out less the waking one. The hold left the input 8 to 21 mV below its active level at
+  the corners and crossings.
   After enable the charge amplifier pulls the input up within microseconds, and the central strip's implant then
   recharges through its 10 MOhm bias resistor, so a current near 2 nA flows through Rf for about a millisecond.
   It holds csa_out about 40 mV above the input, where the triode Rf conducts faster than its small-signal
@@ -167,7 +168,7 @@ the entry.
   with one of its beta-multiplier current (three before), and its output mirror is 7:1 (10:1 before), so the hold
   current is about 12% lower. The held input then sits 3.3, 1.7 and 5.2 mV below its active level at tt, ss_cold
   and ff_hot and between 9.2 mV below and 1.4 mV above at the six crossings, against 8 to 21 mV below before
-  (`signoff sim signoff/aarix.toml hold` and `tools/crossings.sh hold`). Mixes of 1:5 and 1:6 at other mirror
+  (`signoff sim signoff/aarix.toml hold` and `tools/crossings.sh hold` on c6d9e42). Mixes of 1:5 and 1:6 at other mirror
   ratios gave a wider spread over temperature. The wake_strip testbench then gives
   (`signoff sim signoff/aarix.toml wake_strip --corner tt,ss_cold,ff_hot` on c6d9e42):
 
