@@ -41,8 +41,10 @@ on a strip is a row of the sign-off (wake_strip_slow_hot).
 | Supply rejection, e per mV (own stretch, 400) | 978 | 1007 | 1080 | 854 | 997 | 1189 |
 
 The held input against its active level was read at every crossing temperature (the testbench runs each corner at
--20 and 85 C through the rows that carry `at`). It lies 8.2 to 20.8 mV below the active level, against the
-window of -30 to +5 mV.
+-20 and 85 C through the rows that carry `at`). It lay 8.2 to 20.8 mV below the active level on 9291347. With the
+hold reference centred it lies between 9.2 mV below and 1.4 mV above (`tools/crossings.sh hold` on c6d9e42):
+-3.7, -2.3, -6.8, -2.4, +1.4 and -9.2 mV in the order of the table. The lowest, ff_high_cold, is the condition
+of the row input_hold_fast_cold, which misses its window of -6.5 to +0.5 mV.
 
 ## What misses
 
