@@ -48,9 +48,7 @@ xheadroom_m1 xchannel.xamplifier.xcore.xcsa_fold in vdd vdd headroom_pmos w=2000
 xheadroom_m2 xchannel.xamplifier.xcore.xcsa_fold xchannel.xamplifier.nbias_f xchannel.xamplifier.xcore.xcsa_sink_foot 0
 + headroom_nmos w=140u l=2.8u ng=14
 xheadroom_m3 xchannel.csa_out xchannel.xamplifier.ncas_f xchannel.xamplifier.xcore.xcsa_fold 0 headroom_nmos w=32u l=0.5u ng=4
-xheadroom_m4 xchannel.xamplifier.xcore.xcsa_load_mid xchannel.xamplifier.pbias_f vdd vdd headroom_pmos w=56u l=2u ng=8
-xheadroom_m5 xchannel.csa_out xchannel.xamplifier.pcas_f xchannel.xamplifier.xcore.xcsa_load_mid vdd
-+ headroom_pmos w=160u l=0.5u ng=16
+xheadroom_m4 xchannel.csa_out xchannel.xamplifier.pbias_f vdd vdd headroom_pmos w=128u l=2u ng=16
 
 * shaper amplifier and follower
 xheadroom_xmin xchannel.xshaper.fold xchannel.xshaper.b vdd vdd headroom_pmos w=158.4u l=0.2u ng=24
@@ -64,7 +62,7 @@ xheadroom_xmfsink out xchannel.xshaper.sink_bias xchannel.xshaper.sink_foot 0 he
 * it fails. Each device writes headroom_NAME.txt with its Vds (source to drain for PMOS) and the copy's Vdsat.
 .control
 set nmos = ( m2 m3 xmsink xmcas xmsf xmfsink )
-set pmos = ( m1 m4 m5 xmin xmload )
+set pmos = ( m1 m4 xmin xmload )
 foreach device $nmos
   save v(xheadroom_{$device}.drain) v(xheadroom_{$device}.source) @n.xheadroom_{$device}.xreplica.nsg13_lv_nmos[vdss]
 end

@@ -24,8 +24,9 @@ cdetector in 0 10p
 icharge_first 0 in pulse(0 {first*1e-15/10n} 1u 1n 1n 9n 1)
 icharge_second 0 in pulse(0 {second*1e-15/10n} 3u 1n 1n 9n 1)
 
-xchannel in out vcal bias_en settle inject vdd vddd 0 channel
+xchannel in out out_ref vcal bias_en settle inject vdd vddd 0 channel
 cload out 0 200f
+cload_ref out_ref 0 200f
 
 * Every run is put on the same 1 ns grid, so the post can subtract them point by point.
 .control

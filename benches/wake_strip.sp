@@ -65,8 +65,9 @@ eneighbour_settled8 r8 0 in_settled 0 1
 eneighbour_settled9 r9 0 in_settled 0 1
 icharge_settled 0 q_settled pulse(0 {charge*1e-15/10n} 11u 1n 1n 9n 1)
 
-xchannel_settled in_settled out_settled vcal_settled bias_en_settled settle_settled inject_settled vdd vddd 0 channel
+xchannel_settled in_settled out_settled out_ref_settled vcal_settled bias_en_settled settle_settled inject_settled vdd vddd 0 channel
 cload_settled out_settled 0 200f
+cload_ref_settled out_ref_settled 0 200f
 
 * The 5 ns step is kept, because 100 ns reads the amplitudes 2% high.
 .control
