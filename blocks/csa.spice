@@ -31,11 +31,7 @@ XMfootr replica_foot en_hv vss vss sg13_lv_nmos w=5.4u l=0.13u as=1.62p ad=1.62p
 
 * feedback
 XCf in fb cap_cmim w=10.8u l=10.8u
-* Rf, four units in series for four times the linear range
-XMrf1 rf_1 vgf in vdd sg13_lv_pmos w=1u l=2.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMrf2 rf_2 vgf rf_1 vdd sg13_lv_pmos w=1u l=2.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMrf3 rf_3 vgf rf_2 vdd sg13_lv_pmos w=1u l=2.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMrf4 fb vgf rf_3 vdd sg13_lv_pmos w=1u l=2.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMrf fb vgf in vdd sg13_lv_pmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * settle switch
 * Both devices are long so that the switch stays near a megaohm and the loop keeps its margin with settle high.

@@ -10,7 +10,7 @@ XC1 a b cap_cmim w=54.1u l=54.1u
 * Cgd) against a loop gain near 1200 makes it 20 to 28% slower than Rf Cf.
 * While powered down vgf is low and Rpz fully on, which would tie csa_out through Rs to b at vdd and pull
 * the held input of the charge amplifier through Rf. The transmission gate opens that path.
-XMpz a vgf pz_switch vdd sg13_lv_pmos w=19u l=10u ng=19 as=3p ad=3p ps=8u pd=8u
+XMpz a vgf pz_switch vdd sg13_lv_pmos w=18u l=10u ng=18 as=3p ad=3p ps=8u pd=8u
 XMpz_n pz_switch en_hv b vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMpz_p pz_switch en_hv_b b vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
@@ -63,7 +63,7 @@ XMcleg vcas pbias vdd vdd sg13_lv_pmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.
 * Replica of the cascode at its own density over 2.5 uA into 92 kOhm, so fold
 * sits near 0.25 V at every corner.
 XMcdiode vcas vcas fold_replica vss sg13_lv_nmos w=5u l=0.5u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XRfold fold_replica vss vss rppd w=0.5u l=181u
+XRfold fold_replica vss vss rppd w=0.5u l=205u
 
 * power-down ties
 XMtie b en_hv vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -74,8 +74,13 @@ def read_devices(paths):
 
 
 def series_stack(devices, prefix, start, end):
-    """(w, l, count) of the units PREFIX1 ... PREFIXn, which must run in series from start to end, all alike."""
+    """(w, l, count) of the units PREFIX1 ... PREFIXn, which must run in series from start to end, all alike.
+    A lone device named PREFIX is a stack of one."""
     units = sorted((name for name in devices if re.fullmatch(rf"{prefix}\d+", name)), key=lambda name: int(name[len(prefix):]))
+    if prefix in devices:
+        if units:
+            raise ValueError(f"{prefix} stands beside {prefix}1 ... in the netlist")
+        units = [prefix]
     if not units:
         raise ValueError(f"no {prefix}1 ... in the netlist")
     sizes = {(devices[name][2]["w"], devices[name][2]["l"], devices[name][2].get("ng", 1)) for name in units}
