@@ -36,6 +36,19 @@ XRcopy_top copy_supply fold_copy vss rppd w=0.5u l=83u
 XRcopy_bottom fold_copy vss vss rppd w=0.5u l=125u
 XMcopy_switch copy_supply en_hv_b vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
+* fold node floor
+* A replica of M2, fed below its saturation current, puts floor_edge at a fixed part of M2's Vdsat. The sense
+* device holds fold_copy no lower than floor_ref less its own Vgs, which is floor_edge plus the margin of the
+* diode. The diode is short because its threshold spreads more over process than the long sense device's, so
+* the floor rises at ss and stays under the fold node at ff.
+XMfloor_feed floor_ref pbias vdd vdd sg13_lv_pmos w=12.8u l=2u as=3.84p ad=3.84p ps=26.8u pd=26.8u
+XMfloor_shift floor_ref floor_ref floor_edge vss sg13_lv_nmos w=1.2u l=0.5u as=0.36p ad=0.36p ps=3u pd=3u
+XMfloor_replica floor_edge ib_core vss vss sg13_lv_nmos w=1.4u l=2.8u as=0.42p ad=0.42p ps=3.4u pd=3.4u
+XMfloor_sense floor_gate floor_ref fold_copy vss sg13_lv_nmos w=7u l=2.8u as=2.1p ad=2.1p ps=14.6u pd=14.6u
+XMfloor_load floor_gate pbias vdd vdd sg13_lv_pmos w=0.25u l=2u as=0.075p ad=0.075p ps=1.1u pd=1.1u
+XMfloor_push fold_copy floor_gate copy_supply vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XCfloor vdd floor_gate cap_cmim w=10u l=10u
+
 * noise filters
 * Each filter is bypassed by a transmission gate while settle is high, so that the gates reach their level
 * within the settle phase. A single device is too weak there at ss_cold.
