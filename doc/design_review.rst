@@ -267,9 +267,11 @@ CR-RC in place of the shaper). R25 and R26 are that reviewer's findings, checked
        to 22 to 27%, and ENC rose 1.4 to 3.8%. The project's crossing run gives a charge gain of 7.10 mV/fC
        (7.32 before, limit 6), ENC 355.2 e (348.0 before, limit 450) and a gain change of 20.1% there.
      - costs margin
-     - None built. A floor under the fold node that follows M2's saturation voltage, rather than a fraction of
-       vdd, is the fix that the reviewer suggested.
-     - ss_low_hot in ``tools/crossings.sh`` (doc/crossings.md, commit 9291347)
+     - A floor under fold_copy that follows M2's saturation voltage, from a replica of M2 fed below its
+       saturation current, rather than a fraction of vdd. M2 keeps 62.2 mV at ss, 1.08 V, 85 C and the crossing
+       ss_low_hot gives 6.66 mV/fC, 368.5 e and a gain change of 17.5% (attempts record headroom, Attempt 3,
+       commit 0589b6a).
+     - ss_low_hot in ``tools/crossings.sh``; the headroom probe at the crossings
      - outside CI
    * - R26
      - At ff and -20 C the fold node rises by about 0.12 V, and the reviewer's stand-in moved csa_out against

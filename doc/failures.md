@@ -94,11 +94,15 @@ the entry.
   stacks gives 0.10%, 0.80% and -0.03% at tt, ss_cold and ff_hot, against 0.71%, 1.31% and 0.84% for 19 (pulse
   testbench with a copy of the shaper, commit 50d543c). The shaper is not changed yet.
 - **Folding sink at its saturation edge at ss, 1.08 V and 85 C** (0.8 mV of Vds - Vdsat, 39 mV at ss_cold, same
-  probe on commit 8ad90cd). M2 runs at gm/ID 6.4 for low noise, and the fold node follows 0.6 of vdd minus the
-  copy current in its divider. Raising the fold node by shortening the divider's upper rppd from 83 to 66 um gave
-  79 mV there, but M1's gate-drain voltage fell with it and the gate current through Rf moved the pz_voltage to
-  -9.3 mV at tt and -16.6 mV at ff_hot with 1.08 V. Not fixed. It needs a lower Vdsat in M2 together with its
-  reference diode, or b to follow M1's gate current.
+  probe on commit 8ad90cd). M2 runs at gm/ID 6.4 for low noise, and the fold node follows 0.6 of vdd minus the copy
+  current in its divider. Raising the fold node by shortening the divider's upper rppd from 83 to 66 um gave 79 mV
+  there, but M1's gate-drain voltage fell with it and the gate current through Rf moved the pz_voltage to -9.3 mV at
+  tt and -16.6 mV at ff_hot with 1.08 V. Shortening M2 and every NMOS mirror to 1.5 um gave 51 mV, but -11.0 mV
+  across Rpz at ff_hot with 1.08 V and 1.9 to 3.0% more ENC. Fixed in the core bias by a floor under fold_copy: a
+  replica of M2 fed below its saturation current sets the level, and a common-gate sense device with a PMOS push
+  holds fold_copy above it, so the fold node rises only at the slow corners. M2 keeps 66.2 mV at ss_cold and 62.2 mV
+  at ss, 1.08 V, 85 C, and the row pz_voltage_low_supply moves from -6.21 to -6.44 mV (runs and figures in the
+  attempts record headroom, Attempt 3, commit 0589b6a).
 - **The merged core netlist dropped 200 fF of M1's gate-drain fringe.** The kit divides cfrw by ng, so one device of
   160 fingers carries the fringe of one finger. Magic's netlist, finger by finger, gave 396 e at ff_hot against
   380.7 e and 5.6% less gain. Fixed by merging the fingers into one finger with m for the count, which gives the
