@@ -63,15 +63,16 @@ load, floor_gate sits at vdd and the push device is off, so the floor adds only 
 switched off. A 30 mV step of vdd at ss, 1.08 V, 85 C, with the floor holding, settles in about 200 ns without
 ringing (probe deck `step` in the same scratch configuration).
 
-Ss and ff at 1.08 V and 85 C decide the sizes. M2's Vdsat differs by only 12 mV between them (316 and 304 mV),
-but the fold node sits at 0.322 V at ss and at 0.383 V at ff, where the voltage across Rpz moves by about 0.19 mV
-for each mV that the fold node rises. With the diode at 2.8 um, like the sense device, the floor sat about 10 mV
-higher at ff than at ss and lifted the fold node at ff as well. The threshold of a 0.5 um diode spreads more over
-process than the 2.8 um sense device's (PSP's vth at 1.08 V and 85 C is 0.318 V at ss and 0.216 V at ff for the
-diode, 0.235 and 0.161 V for the sense device, from a probe deck `vth` in the same scratch configuration on
-0589b6a). With the short diode the floor holds fold_copy at 0.391 V at ss and stays just under it at ff (0.378 V
-without the floor, 0.380 V with it). A weaker load
-(0.25/2 um in place of 1/2 um) cut the sense current that reaches fold_copy from about 0.3 to about 0.1 uA.
+Ss and ff at 1.08 V and 85 C decide the sizes. M2's Vdsat differs by only 12 mV between them (316 and 304 mV), but
+the fold node sits at 0.322 V at ss and at 0.383 V at ff, where csa_out moves against the input, and the voltage
+across Rpz with it, by about 0.15 mV for each mV that the fold node rises (sweep below). With the diode at 2.8 um,
+like the sense device, the floor sat about 10 mV higher at ff than at ss and lifted the fold node at ff as well.
+The threshold of a 0.5 um diode spreads more over process than the 2.8 um sense device's (PSP's vth at 1.08 V and
+85 C is 0.318 V at ss and 0.216 V at ff for the diode, 0.235 and 0.161 V for the sense device, from a probe deck
+`vth` in the same scratch configuration on 0589b6a). With the short diode the floor holds fold_copy at 0.391 V at
+ss and stays just under it at ff (0.378 V without the floor, 0.380 V with it). A weaker load (0.25/2 um in place of
+1/2 um) cut the sense current that reaches fold_copy from about 0.3 to about 0.1 uA.
+
 The sweep, with the other sizes as built (the headroom probe on fdc1d69 with blocks/core_bias.spice changed):
 
 | Diode (um) | Sense (um) | Replica (um) | Load (um) | M2 at ss, 1.08 V, 85 C (mV) | Fold node at ff, 1.08 V, 85 C (V) | csa_out - in there (mV) |
