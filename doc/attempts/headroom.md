@@ -70,8 +70,9 @@ like the sense device, the floor sat about 10 mV higher at ff than at ss and lif
 The threshold of a 0.5 um diode spreads more over process than the 2.8 um sense device's (PSP's vth at 1.08 V and
 85 C is 0.318 V at ss and 0.216 V at ff for the diode, 0.235 and 0.161 V for the sense device, from a probe deck
 `vth` in the same scratch configuration on 0589b6a). With the short diode the floor holds fold_copy at 0.391 V at
-ss and stays just under it at ff (0.378 V without the floor, 0.380 V with it). A weaker load (0.25/2 um in place of
-1/2 um) cut the sense current that reaches fold_copy from about 0.3 to about 0.1 uA.
+ss, and at ff it stays just under the divider's level (fold_copy 0.378 V without the floor, 0.380 V with it). A
+weaker load (0.25/2 um in place of 1/2 um) cut the sense current that reaches fold_copy from about 0.3 to about 0.1
+uA.
 
 The sweep, with the other sizes as built (the headroom probe on fdc1d69 with blocks/core_bias.spice changed):
 
@@ -154,6 +155,10 @@ The power testbench (`signoff sim signoff/aarix.toml power --corner tt,ff_hot --
 0589b6a after) gives an active power of 1.2922 and 1.2977 mW at tt, and a powered-down current of 4.2347 and
 4.2359 uA at ff_hot. The floor draws about 4.6 uA from vdd while active, almost all of it in the replica's feed,
 and adds 1.2 nA in power-down.
+
+The floor comes up with the rest of the bias after enable. A 4 fC pulse 10 us after enable stands within 0.23% of
+its settled amplitude at ss_cold, where the floor holds, and within 0.16% at tt (`signoff sim signoff/aarix.toml
+wake --corner ss_cold,tt --samples 0 -j 2` on 0589b6a, row wake_up at 5%).
 
 ## Result
 
