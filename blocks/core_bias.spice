@@ -65,9 +65,11 @@ XCf2 vdd pbias_f cap_cmim w=58u l=58u
 XRf3 ncas ncas_f vss rhigh w=0.5u l=1700u
 XMf3n ncas settle_hv ncas_f vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMf3p ncas settle_hv_b ncas_f vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* The whole capacitor returns to vdd, so that in the shaping band the fold node moves with a supply ripple as the
-* input does, and M1's gate-drain overlap carries none of it into Cf.
-XCf3 vdd ncas_f cap_cmim w=58u l=58u
+* In the shaping band the fold node follows 92.5% of a supply ripple. The input follows all of it, so M1's
+* gate-drain overlap carries a small ripple charge, and this cancels what M2's output conductance draws from
+* the fold node at the same ripple.
+XCf3 vdd ncas_f cap_cmim w=55.8u l=55.8u
+XCf3_ground ncas_f vss cap_cmim w=15.9u l=15.9u
 
 * filter release in power-down
 * Each filtered node is tied to its diode node, which the power-down pulls to the rail. A pull-down on the
