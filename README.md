@@ -241,14 +241,11 @@ are not drawn yet.
 M1 and its replica share one diffusion of 12.5 um fingers with M1r's ten fingers in the centre and a tied-off
 dummy at each end. The folding sink is split the same way around M2r. The NMOS sit in ptap rings, the PMOS share
 one N-well with ntap strips along the rows. The load M4 is one PMOS of sixteen 8 um fingers between the sink row
-and the input row, its drains strapped on Metal2 to the csa_out trunk. Rf is drawn as one PCell with a finger for
-each unit XMrf1 ... XMrfN of the netlist and its inner diffusions left unwired, so the units share them
-and form the series stack from in to fb. The script checks that the units run in series from in to fb
-and draws as many fingers as it finds, so another N needs only the netlist and `make layout`. The input node runs
-as one Metal2 strap over the gate bars of M1 and goes straight up to the top plates of Cf and Cinj, and vcal
-leaves the injection switch upwards, away from it. The cell covers 10,382 um2 (`signoff run signoff/core.toml` on
-commit 98fc108), and the input carries 174 fF of wiring, most of it poly-to-Metal1 coupling along M1's 160
-fingers.
+and the input row, its drains strapped on Metal2 to the csa_out trunk. Rf is one PCell of 1/10 um beside the
+settle switch. The input node runs as one Metal2 strap over the gate bars of M1 and goes straight up to the top
+plates of Cf and Cinj, and vcal leaves the injection switch upwards, away from it. The cell covers 10,304 um2
+(`signoff run signoff/core.toml` on commit e9280ad), and the input carries 174 fF of wiring, most of it
+poly-to-Metal1 coupling along M1's 160 fingers.
 
 `signoff/core.toml` signs off the core alone: the kit's DRC, LVS by Magic and Netgen, the extraction, the charge
 step at csa_out with the shaper's input network as load (`benches/core_step.sp`), and two of the kit's rules
