@@ -90,9 +90,9 @@ the entry.
   copies of the blocks under build/, commit 8ad90cd). The feedback pole Rf (Cf + Cin/A) slows with the gain, which
   raised the 2 us tail from 0.36 to 0.65% at tt on the schematic with a single Rf unit. Rpz at 18 units in place
   of 19 brings it back to 0.32% at tt, 0.94% at ss_cold and 0.26% at ff_hot (pulse testbench on copies of the
-  blocks, commit 26244a0). With Rf and Rpz both as stacks of four units, on the extracted core, Rpz of 17 parallel
-  stacks gives 0.10%, 0.80% and -0.03% at tt, ss_cold and ff_hot, against 0.71%, 1.31% and 0.84% for 19 (pulse
-  testbench with a copy of the shaper, commit 50d543c). The shaper is not changed yet.
+  blocks, commit 26244a0). On the extracted core, whose merged M1 now carries its finger fringe, Rpz of 18 units
+  gives 0.35%, 0.95% and 0.38% against 0.69%, 1.25% and 0.83% for 19 (`signoff sim signoff/aarix.toml pulse
+  --corner tt,ss_cold,ff_hot --samples 0` with each count, before commit e9280ad, which builds 18).
 - **Folding sink at its saturation edge at ss, 1.08 V and 85 C** (0.8 mV of Vds - Vdsat, 39 mV at ss_cold, same
   probe on commit 8ad90cd). M2 runs at gm/ID 6.4 for low noise, and the fold node follows 0.6 of vdd minus the copy
   current in its divider. Raising the fold node by shortening the divider's upper rppd from 83 to 66 um gave 79 mV
@@ -269,8 +269,17 @@ the entry.
   first estimated. Below the band out follows vdd at about 0.9 V/V, which out_ref removes. In the band csa_out
   moves about 0.9 V/V above its vdd level through M1's gate-drain overlap, and near 0.7 MHz the shaper turns that
   part against the rest-level part, so on out alone they partly cancel. Behind a charge amplifier that rejects the
-  ripple, out - out_ref reads 186 to 210 e per mV (psrr_shaper_e_per_mv in the same runs). Open: the cascode on
-  M1's drain.
+  ripple, out - out_ref reads 186 to 210 e per mV (psrr_shaper_e_per_mv in the same runs).
+  The cascode on M1's drain was not the fix (doc/attempts/psrr.md: it moved csa_out 21 to 40 mV off in through
+  M1's gate current). The filter capacitor of the sink cascode's gate returned 55% of its area to vdd, so the fold
+  node followed 0.6 of a ripple in the band while the input follows all of it. With the whole capacitor on vdd
+  out - out_ref read 440, 1,022 and 318 e per mV, the rest at ss_cold from M2's output conductance, which draws a
+  ripple current from the fold node once the fold node moves. The two paths have opposite signs, so a small part
+  of the capacitor on vss cancels them: with 92.5% on vdd the figure is 283, 294 and 351 e per mV, and 266 to
+  443 e per mV at the six crossings (`signoff sim signoff/aarix.toml psrr --corner tt,ss_cold,ff_hot --samples 0`
+  with 90, 92.5, 95 and 100% on vdd before commit c2c29c8, which builds 92.5%, and `tools/crossings.sh psrr` on
+  it). The floor under the fold node (the folding sink entry under Charge amplifier) had already brought
+  ss_cold from 1,022 to 786 e per mV.
 - **Powered-down current 21 nA higher at ff_hot with the first out_ref** (4.270 uA, `signoff sim
   signoff/aarix.toml power --corner ff_hot` on 2d332db). The copy of XMin leaked 11 nA with its gate at vdd into
   an unswitched sink, and the follower copy's footer of 1.25 um leaked 5.7 nA. A wide footer under the sink did
@@ -287,11 +296,15 @@ the entry.
   ss_cold, `signoff sim signoff/aarix.toml inl --corner tt,ss_cold,ff_hot` on dcb57f2). The load cascode M5 sits
   56 mV inside triode at rest at ff_hot (headroom testbench on dcb57f2). As csa_out falls for a large charge, M5
   regains saturation, the open-loop gain rises and the closed-loop step grows, from 4.35 to 4.51 mV/fC at
-  csa_out in a probe deck. Open: the single load device.
+  csa_out in a probe deck. Fixed by the single load device: 0.99%, 1.08% and 1.31% at tt, ss_cold and ff_hot
+  (`signoff sim signoff/aarix.toml inl --corner tt,ss_cold,ff_hot --samples 0` before commit e9280ad).
 - **The load device M4 8 to 15 mV inside triode at every corner and crossing, M5 56 mV inside at ff_hot, M2 at
   -1 mV and XMsink at 35 mV at ss_cold and 85 C** (headroom testbench, `signoff sim signoff/aarix.toml headroom
   --corner tt,ss_cold,ff_hot` on dcb57f2). The rest levels of csa_out and of the two fold nodes leave no more room.
-  Open: the single load device removes M4 and M5 from the list; M2 and XMsink at the slow, hot crossing remain.
+  The single load device removed M4 and M5 from the list, and the floor under the fold node fixed M2. XMsink kept
+  35 mV at ss, 1.08 V, 85 C, because the shaper's fold node sits near 0.25 V. Fixed by a 13% longer XRfold
+  (205 um), which raises that node by about 25 mV: XMsink keeps 62 mV there and the shaper's cascode XMcas 104 mV
+  at ss_cold (`signoff sim signoff/aarix.toml headroom --corner tt,ss_cold,ff_hot --samples 0`, commit e9280ad).
 
 ## Sequencer and testbenches
 

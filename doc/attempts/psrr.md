@@ -34,3 +34,25 @@ Rf unit, and csa_out left its range. Re-centring that much would need b to follo
 corners, which the shaper's input device cannot do (pz_voltage_low_supply records the same limit at a tenth of the
 shift). The cascode also raises the charge amplifier's open-loop gain (the fold node no longer sees M1's output
 conductance), which lifts the charge gain by 23% and moves the pole-zero match. The cascode was not built.
+
+## Attempt 2: the fold node's ripple in the band
+
+The overlap sees the difference between the input, which follows the whole ripple, and the fold node, whose level
+follows the sink cascode's gate. That gate's filter capacitor returned 55% of its area to vdd, so the fold node
+followed 0.6 of the ripple in the band. With the whole capacitor on vdd the overlap carries no ripple, but M2's
+output conductance then draws a ripple current from the moving fold node, the larger the nearer M2 sits to its
+saturation edge. The two paths have opposite signs, so the split that cancels them lies a little below 100%. The
+row on out - out_ref reads (`signoff sim signoff/aarix.toml psrr --corner tt,ss_cold,ff_hot --samples 0` with each
+split in blocks/core_bias.spice, after the floor under the fold node, before commit c2c29c8):
+
+| Share of the capacitor on vdd | tt (e/mV) | ss_cold (e/mV) | ff_hot (e/mV) |
+|---|---|---|---|
+| 55% (before) | 2276 | 1861 | 2379 |
+| 90% | 322 | 250 | 474 |
+| 92.5% (built, c2c29c8) | 283 | 294 | 351 |
+| 95% | 276 | 446 | 324 |
+| 100% | 439 | 786 | 318 |
+
+The 55% line was read before the floor under the fold node went in. At the six crossings the built split gives 266
+to 443 e per mV (`tools/crossings.sh psrr` on c2c29c8), the worst at ss, 1.08 V, -20 C with fast passives, which no
+row covers. The row psrr_ref is met, and the cascode is not needed.
