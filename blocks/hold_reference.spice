@@ -26,7 +26,9 @@ XMP4 ctat_p ctat_p vdd vdd sg13_lv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6
 * fast corner as M1's density does, which keeps the held input within a few mV of its active level.
 XMO1 mix beta_drain vdd vdd sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMO2 mix ctat_p vdd vdd sg13_lv_pmos w=4u l=4u ng=4 as=0.6p ad=0.6p ps=5.2u pd=5.2u
-XMH1 mix mix vss vss sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The diode is 1.5% narrower than a unit, which lowers the held input by about 0.6 mV and centres the wake-up
+* baseline shift between the hot and cold corners.
+XMH1 mix mix vss vss sg13_lv_nmos w=0.985u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMH2 ib_hold mix vss vss sg13_lv_nmos w=7u l=4u ng=7 as=1.05p ad=1.05p ps=8.8u pd=8.8u
 
 .ends hold_reference

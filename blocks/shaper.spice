@@ -5,12 +5,12 @@
 * input network
 XRs csa_out a vss rppd w=0.5u l=94.3u
 XC1 a b cap_cmim w=54.1u l=54.1u
-* Rpz is 19 units of the Rf device on vgf, not the 25 that C1/Cf would give. The charge amplifier's
-* feedback pole lies at Rf (Cf + Cin/A), and a Cin of about 50 pF (detector, M1 and its Miller-multiplied
-* Cgd) against a loop gain near 1200 makes it 20 to 28% slower than Rf Cf.
+* Rpz is 17 units of the Rf device on vgf, not the 25 that C1/Cf would give. The charge amplifier's
+* feedback pole lies at Rf (Cf + Cin/A), and a Cin near 50 pF (detector, M1 and its Miller-multiplied Cgd)
+* against a loop gain near 900 makes it about a third slower than Rf Cf.
 * While powered down vgf is low and Rpz fully on, which would tie csa_out through Rs to b at vdd and pull
 * the held input of the charge amplifier through Rf. The transmission gate opens that path.
-XMpz a vgf pz_switch vdd sg13_lv_pmos w=18u l=10u ng=18 as=3p ad=3p ps=8u pd=8u
+XMpz a vgf pz_switch vdd sg13_lv_pmos w=17u l=10u ng=17 as=3p ad=3p ps=8u pd=8u
 XMpz_n pz_switch en_hv b vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMpz_p pz_switch en_hv_b b vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
