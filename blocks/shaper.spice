@@ -6,8 +6,8 @@
 XRs csa_out a vss rppd w=0.5u l=94.3u
 XC1 a b cap_cmim w=54.1u l=54.1u
 * Rpz is 17 units of the Rf device on vgf, not the 25 that C1/Cf would give. The charge amplifier's
-* feedback pole lies at Rf (Cf + Cin/A), and a Cin near 50 pF (detector, M1 and its Miller-multiplied Cgd)
-* against a loop gain near 900 makes it about a third slower than Rf Cf.
+* feedback pole lies at Rf (Cf + Cin/A), where Cin holds the detector, M1 and its Miller-multiplied Cgd, so
+* with the single load's lower loop gain its time constant is about 1.5 times Rf Cf.
 * While powered down vgf is low and Rpz fully on, which would tie csa_out through Rs to b at vdd and pull
 * the held input of the charge amplifier through Rf. The transmission gate opens that path.
 XMpz a vgf pz_switch vdd sg13_lv_pmos w=17u l=10u ng=17 as=3p ad=3p ps=8u pd=8u
