@@ -271,8 +271,8 @@ CR-RC in place of the shaper). R25 and R26 are that reviewer's findings, checked
        saturation current, rather than a fraction of vdd. M2 keeps 62.2 mV at ss, 1.08 V, 85 C and the crossing
        ss_low_hot gives 6.66 mV/fC, 368.5 e and a gain change of 17.5% (attempts record headroom, Attempt 3,
        commit 0589b6a).
-     - ss_low_hot in ``tools/crossings.sh``; the headroom probe at the crossings
-     - outside CI
+     - headroom_slow_hot row (headroom testbench); ss_low_hot in ``tools/crossings.sh``
+     - yes
    * - R26
      - At ff and -20 C the fold node rises by about 0.12 V, and the reviewer's stand-in moved csa_out against
        the input by -7.3 mV. The project's crossing run gives -8.0 mV across Rpz at ff, 1.32 V, -20 C with fast
@@ -282,3 +282,107 @@ CR-RC in place of the shaper). R25 and R26 are that reviewer's findings, checked
      - None built. The case at 1.08 V is on the pending list as unmet.
      - ff_high_cold in ``tools/crossings.sh`` (doc/crossings.md, commit 9291347)
      - outside CI
+
+Review of the second revision
+-----------------------------
+
+Runs on commit 2a64046, where both configurations were signed off, and two reviewers who read only the
+specification, the plan and that tree found R27 to R36. The first eight came with the plan's second revision,
+the last two from runs of a settled strip. R30 to R32 belong to the electron mode and the peaking codes, which are
+not built yet. "yes" in the last column means that the row runs in ``make signoff`` on commit da10845, whose
+figures are quoted here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - R27
+     - The wake_strip row compared the pulse 10 us after enable with one 25 us after it, both inside the strip's
+       recharge of about 1 ms. Against a settled strip the early pulse read -4.1%, -4.0% and -8.7% at tt,
+       ss_cold and ff_hot, because the hold left the input 8 to 21 mV below its active level and the recharge
+       current drove the triode Rf past its linear range.
+     - blocks wake_strip
+     - The testbench's reference is a second channel on its own strip network, enabled and settled from the
+       operating point of the same transient. The hold reference's mix and output mirror centre the held input
+       within a few mV. A stack of Rf units on one gate was tried and acts as one long device, so Rf stays one
+       device. The early pulse reads -1.0%, -1.0% and -0.7%, and +0.1% at ss, 1.08 V, 85 C.
+     - wake_strip and wake_strip_slow_hot rows (wake_strip testbench)
+     - yes
+   * - R28
+     - The load cascode of the charge amplifier sat in triode at rest at ff_hot (Vds 84 mV against a Vdsat of
+       143 mV).
+     - costs margin
+     - One PMOS load of 128/2 um. The headroom testbench prints the smallest Vds - Vdsat of the signal path and
+       its device. M2 then kept 1 mV at ss, 1.08 V, 85 C, which a floor under the fold node fixed (R25), and
+       XMsink 35 mV, which a longer XRfold fixed. The smallest figure is 61.6 mV (M2 at ss_cold).
+     - headroom, headroom_slow_hot and headroom_fast_cold rows (headroom testbench)
+     - yes
+   * - R29
+     - The merged core netlist dropped about 200 fF of M1's per-finger gate-drain fringe: 4% less ENC and 5.6%
+       more gain than Magic's netlist at ff_hot.
+     - costs margin
+     - Fingers merged into one finger with m for the count, since the kit divides its fringe by ng. ENC and gain
+       agree within 0.01% on the two netlists.
+     - README, Layout section (enc and pulse testbenches on both netlists)
+     - outside CI
+   * - R30
+     - Electrons with the rppd from b switched to vss lose 47% of the gain and 1.4 uA in power-down.
+     - blocks the electron mode
+     - Open that rppd for electrons. Not built yet.
+     - electron rows, with the mode
+     - no
+   * - R31
+     - Peaking codes that switch R2 but not the rppd that lowers sh_out leave the follower's sink below its
+       knee at ss_cold in two codes.
+     - blocks two codes
+     - Switch that rppd in the same ratio as R2. Not built yet.
+     - peaking rows per code, with the modes
+     - no
+   * - R32
+     - Segments in proportion miss the 125 ns code's peaking window, and the code loses 9 to 13% of its gain.
+     - blocks one code
+     - Segments set per code from a run, and part of C2 switched out at 125 ns. Not built yet.
+     - peaking, gain and ENC rows per code, with the modes
+     - no
+   * - R33
+     - out's rest level follows vdd, so supply rejection on out alone cannot reach 400 e per mV, and a cascode on
+       M1's drain moved csa_out 16 to 24 mV off the input through M1's gate current.
+     - blocks psrr
+     - A rest-level reference output out_ref in the shaper, and the row on out - out_ref. The cascode was tried
+       and not built (21 to 40 mV across Rpz). The sink cascode's filter capacitor returns 92.5% of its area to
+       vdd, where M1's overlap and M2's output conductance cancel: 283, 294 and 351 e per mV. The row on out
+       alone stays unmet as a stretch row.
+     - psrr_ref row and psrr stretch row (psrr testbench); doc/attempts/psrr.md
+     - yes
+   * - R34
+     - In the electron mode csa_out must rise 70 mV further for 16 fC, which the cascoded load does not allow,
+       and the 16 fC gain fell 8.7% below the 1 fC gain.
+     - costs INL margin
+     - The single load of R28 (113 mV of room at rest at ff_hot). The compression row reads 0.97%, 1.09% and
+       1.29% for holes. The electron half comes with the mode.
+     - compression row (inl testbench); electron rows with the mode
+     - yes, for holes
+   * - R35
+     - After enable on a strip out's rest level rose 11 to 18 mV between 10 us and 2 ms, 1.3 to 2.2 fC at a
+       discriminator.
+     - makes the first millisecond of a power pulse unusable for a threshold
+     - The centred hold of R27. The shift is printed as charge at the input and reads 0.45, 0.43 and 0.29 fC
+       at the corners and -0.35 fC at ss, 1.08 V, 85 C. The hold's windows follow from 0.14 to 0.21 fC per mV of
+       hold offset, and its mismatch (3.4 mV sigma) and the fast, cold crossing miss them. A slow baseline
+       holder around the shaper, which would absorb both, is not built.
+     - wake_baseline and wake_baseline_slow_hot rows (wake_strip testbench); input_hold rows under 10 samples
+       (hold testbench), on the pending list
+     - yes
+   * - R36
+     - 16 fC and then 4 fC 2 us later: the 4 fC pulse read +4.5% at ff_hot with the 16 fC response subtracted.
+     - costs accuracy at rate
+     - A stack of Rf units and a moderate-inversion Rf did not help (doc/attempts/gain_memory.md). With the
+       single load and Rpz of 17 units the memory reads 0.84%, 0.67% and 1.99%.
+     - gain_memory row (pileup testbench)
+     - yes

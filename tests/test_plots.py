@@ -35,3 +35,14 @@ def test_garbled_waveform_fails(tmp_path):
         path.mkdir(parents=True)
         (path / "wake.txt").write_text("0 0.4\n1e-9 volts\n2e-9 0.4\n")
     assert plots.main([str(run), "--label", "none", "--out", str(tmp_path / "plots"), "--only", "wake"]) == 1
+
+
+def test_psrr_without_the_reference_ripple_fails(tmp_path):
+    run = tmp_path / "run"
+    for corner in plots.CORNERS:
+        path = run / "spec" / "psrr" / corner
+        path.mkdir(parents=True)
+        times = [k * 1e-8 for k in range(400)]
+        (path / "pulse.txt").write_text("".join(f"{t:g} {0.01 if 1.1e-6 < t < 1.4e-6 else 0.0}\n" for t in times))
+        (path / "ripple.txt").write_text("1e3 0.7\n1e4 0.7\n1e5 0.7\n")
+    assert plots.main([str(run), "--label", "none", "--out", str(tmp_path / "plots"), "--only", "psrr"]) == 1

@@ -137,9 +137,11 @@ def plot_psrr(run, label, out):
         path = folder(run, "psrr", corner)
         times, volts = measure.read_waveform(path / "pulse.txt")
         amplitude, _ = measure.pulse(times, volts, CHARGE_START)
-        frequencies, ripple = measure.read_waveform(path / "ripple.txt")
         gain = amplitude / 4e-15
-        axes.loglog(frequencies, [r * 1e-3 / gain / measure.Q_ELECTRON for r in ripple], color=COLOURS[corner], label=corner)
+        for name, style, text in (("ripple_ref.txt", "-", "out - out_ref"), ("ripple.txt", "--", "out alone")):
+            frequencies, ripple = measure.read_waveform(path / name)
+            axes.loglog(frequencies, [r * 1e-3 / gain / measure.Q_ELECTRON for r in ripple], color=COLOURS[corner],
+                        linestyle=style, linewidth=1.2 if style == "-" else 0.8, label=f"{corner}, {text}")
     axes.axhline(400, color="0.5", linewidth=0.8, linestyle=":")
     axes.legend(fontsize=7)
     return save(fig, out, "psrr.png")

@@ -73,10 +73,7 @@ With the detector on vdd as stated, the psrr testbench (`benches/psrr.sp`, ac of
 4 fC pulse in the same run) sees two paths. Below the shaping band out's rest level follows vdd: node b sits at vdd
 less XMin's Vsg, sh_out sits below b by R2/Rb of that Vsg, and the follower copies sh_out to out, so out moves
 about 0.9 mV for each mV of ripple whatever the charge amplifier does. In the band, M1's gate-drain overlap (about
-0.7 pF) goes to the fold node, which follows 0.6 of vdd, so the overlap sees 40% of the ripple and its charge
-returns through Cf. csa_out then moves about 0.9 mV per mV more than vdd between 100 kHz and 1 MHz (an ac probe
-deck at tt). Near 0.7 MHz the shaper turns that part against the rest-level part, so on out alone the two partly
-cancel.
+0.9 pF with its finger fringe) sees the ripple between the input, which follows vdd, and the fold node.
 
 A discriminator compares out with a threshold that follows the same rest level, so the shaper has a second output,
 out_ref. It is a copy of the shaper's amplifier and follower with no signal. A copy of XMin at its length and
@@ -85,119 +82,127 @@ drain sits near the fold node as XMin's does, and Rb and R2 at a sixth of their 
 sh_ref lies as far below b_ref as sh_out below b. A follower at an eighth of the current (11.25/0.5 um on one 5/2
 um finger of the follower sink) gives out_ref. A 0.9 pF capacitor ties sh_ref to vdd, since the rest level follows
 vdd at every frequency, and it halves out_ref's noise. The sink's power-down switch sits in its drain and the
-follower sink has a footer, both narrow. The copy draws 12.5 uA at tt and leaks about 11 nA at ff_hot while powered
-down. The power testbench reads 1.320 mW at tt and 4.260 uA powered down at ff_hot (`signoff sim signoff/aarix.toml
-power --corner tt` and `--corner ff_hot` on commit dcb57f2), against 1.306 mW and 4.249 uA in the results table
-below. The copy stands last in the shaper's netlist, because mismatch samples are drawn in netlist order and a
+follower sink has a footer, both narrow. The copy draws 12.5 uA at tt and leaks about 11 nA at ff_hot while
+powered down. It stands last in the shaper's netlist, because mismatch samples are drawn in netlist order and a
 device placed earlier re-draws every sample after it.
 
-| Figure, psrr testbench on commit dcb57f2 | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| out alone (psrr, stretch, 400 e/mV) | 969 e/mV at 2.2 MHz | 923 e/mV at 4.7 MHz | 1,050 e/mV at 1.9 MHz |
-| out - out_ref (psrr_ref, 400 e/mV) | 1,568 e/mV at 0.71 MHz | 1,147 e/mV at 0.60 MHz | 1,656 e/mV at 0.84 MHz |
-| out - out_ref behind a charge amplifier that rejects the ripple (psrr_shaper) | 191 e/mV at 10 MHz | 186 e/mV at 10 MHz | 210 e/mV at 10 MHz |
-| out - out_ref at rest (ref_offset_mv) | -0.5 mV | -4.3 mV | +2.8 mV |
+With out_ref the charge amplifier's in-band part is what remains. The fold node's level comes from the sink
+cascode's gate, whose filter capacitor returns 92.5% of its area to vdd, so in the band the fold node follows
+92.5% of a ripple. The overlap then carries a small ripple charge of one sign, and M2's output conductance draws a
+ripple current of the other sign from the moving fold node, and the two cancel (`doc/attempts/psrr.md` has the
+splits that were tried, and why a PMOS cascode on M1's drain was not built).
 
-The command was `signoff sim signoff/aarix.toml psrr --corner tt,ss_cold,ff_hot`. out_ref takes out the rest-level
-path and leaves the charge amplifier's part whole, which is why psrr_ref reads higher than psrr. The third line
-comes from a second channel in the same deck whose shaper input follows vdd at csa_out's rest level, and shows what
-the shaper and out_ref leave once the charge amplifier rejects the ripple: 6 to 7 e/mV at 10 kHz, rising to the
-figures above at the top of the band, where sh_out moves about 1.3 mV for each mV of ripple and the copy's sh_ref
-only 1.0 mV (an ac probe deck at tt). A PMOS cascode on M1's drain, with its gate referred to vdd, would remove the
-overlap path, so psrr_ref stays unmet until that change to the drawn core is made. In a .noise probe deck at tt
-(the enc testbench's channel, not kept in the tree) out_ref adds about 10 e to the ENC seen between out and out_ref
-(326 e against 315 e at 10 pF).
+| Figure, psrr testbench, `make signoff` on commit da10845 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| out - out_ref (psrr_ref, 400 e/mV) | 283 e/mV at 5.6 MHz | 294 e/mV at 0.75 MHz | 351 e/mV at 1.6 MHz |
+| out alone (psrr, stretch, 400 e/mV) | 981 e/mV at 4.7 MHz | 1,043 e/mV at 0.94 MHz | 1,017 e/mV at 6.0 MHz |
+| out - out_ref behind a charge amplifier that rejects the ripple (psrr_shaper) | 212 e/mV at 10 MHz | 203 e/mV at 10 MHz | 231 e/mV at 10 MHz |
+| out - out_ref at rest (ref_offset_mv) | -0.8 mV | -4.3 mV | +2.4 mV |
+
+The third line comes from a second channel in the same deck whose shaper input follows vdd at csa_out's rest level,
+and shows what the shaper and out_ref leave by themselves: 6 to 7 e/mV at 10 kHz, rising to the figures above at
+the top of the band, where sh_out moves about 1.3 mV for each mV of ripple and the copy's sh_ref only 1.0 mV (the
+psrr testbench and an ac probe deck at tt on commit dcb57f2). At
+the six crossings out - out_ref reads 266 to 443 e per mV, the worst at ss, 1.08 V, -20 C with fast passives
+(`doc/crossings.md`). In a .noise probe deck at tt (the enc testbench's channel, not kept in the tree) out_ref adds
+about 10 e to the ENC seen between out and out_ref (326 e against 315 e at 10 pF, on commit dcb57f2, before the
+single load).
 
 ## Headroom
 
 The headroom testbench (`benches/headroom.sp`) prints the smallest Vds - Vdsat of the signal-path devices at rest:
-M1, the folding sink M2, the cascode M3 and the load pair M4 and M5 of the charge amplifier, and XMin, XMsink,
-XMcas, XMload, XMsf and XMfsink of the shaper. The core is simulated from its extraction, whose devices are
-renumbered, so the testbench gives each device a copy of its own size whose four terminals are driven by voltage
-sources from the channel's nodes, and reads PSP's Vdsat from the copy and Vds from the nodes. The levels come from a
-1 us transient at rest, not from op. A device is added or removed with its probe line and its name in the
-deck's `nmos` or `pmos` list, which the deck echoes for `benches/measure.py headroom`. Against the op of
-`tools/sizing.py`'s deck on the schematic, printing each device's own vds and vdss, the method agrees within 1 mV
-at tt and ss_cold and within 3 mV at ff_hot, where the extracted M5 differs.
+M1, the folding sink M2, the cascode M3 and the load M4 of the charge amplifier, and XMin, XMsink, XMcas, XMload,
+XMsf and XMfsink of the shaper. The core is simulated from its extraction, whose devices are renumbered, so the
+testbench gives each device a copy of its own size whose four terminals are driven by voltage sources from the
+channel's nodes, and reads PSP's Vdsat from the copy and Vds from the nodes. The levels come from a 1 us transient
+at rest, not from op. A device is added or removed with its probe line and its name in the deck's `nmos` or `pmos`
+list, which the deck echoes for `benches/measure.py headroom`. Against the op of `tools/sizing.py`'s deck on the
+schematic, printing each device's own vds and vdss, the method agreed within 1 mV at tt and ss_cold and within
+3 mV at ff_hot (commit dcb57f2).
 
 | Device | tt | ss_cold | ff_hot | ss_cold at 85 C | ff_hot at -20 C |
 |---|---|---|---|---|---|
-| M1 | 680 | 691 | 667 | 621 | 725 |
-| M2 | 123 | 38 | 198 | -1 | 250 |
-| M3 | 282 | 222 | 370 | 223 | 345 |
-| M4 | -9 | -8 | -15 | -12 | -8 |
-| M5 | 86 | 197 | -56 | 49 | 101 |
-| XMin | 827 | 739 | 915 | 705 | 949 |
-| XMsink | 75 | 86 | 54 | 35 | 107 |
-| XMcas | 334 | 135 | 551 | 199 | 485 |
-| XMload | 373 | 499 | 225 | 366 | 359 |
-| XMsf | 635 | 812 | 432 | 606 | 636 |
-| XMfsink | 320 | 63 | 597 | 192 | 470 |
+| M1 | 677 | 663 | 664 | 557 | 723 |
+| M2 | 126 | 66 | 200 | 62 | 251 |
+| M3 | 279 | 192 | 367 | 156 | 343 |
+| M4 | 239 | 331 | 116 | 220 | 239 |
+| XMin | 798 | 710 | 886 | 677 | 918 |
+| XMsink | 104 | 114 | 83 | 62 | 138 |
+| XMcas | 303 | 105 | 521 | 170 | 453 |
+| XMload | 375 | 500 | 227 | 367 | 362 |
+| XMsf | 637 | 813 | 434 | 607 | 638 |
+| XMfsink | 319 | 62 | 595 | 190 | 468 |
 
-Figures in mV from `signoff sim signoff/aarix.toml headroom --corner tt,ss_cold,ff_hot` on commit dcb57f2. The
-rows headroom, headroom_slow_hot and headroom_fast_cold ask for 50 mV. The load device M4 sits 8 to 15 mV inside
-triode everywhere and its cascode M5 56 mV inside at ff_hot. The same load in triode makes the charge amplifier
-expand at ff_hot. The inl testbench's compression_pct reads 0.98, 1.13 and 3.34% at tt, ss_cold and ff_hot, every
-time with the gain at 16 fC the higher (`signoff sim signoff/aarix.toml inl --corner tt,ss_cold,ff_hot` on commit
-dcb57f2). In a probe deck at ff_hot csa_out's step grew from 4.35 mV/fC at 1 fC to 4.51 mV/fC at 16 fC, since M5
-regains saturation as csa_out falls. A single load device is the planned fix. M2 at
-ss_cold and 85 C (-1 mV) and XMsink there (35 mV) also miss, and remain after it.
+Figures in mV from `make signoff` on commit da10845. The rows headroom, headroom_slow_hot and headroom_fast_cold
+ask for 50 mV. The charge amplifier's load is one PMOS of 128/2 um in place of a cascoded pair, which had left
+its cascode 56 mV inside triode at ff_hot. A floor under the fold node lifts it where M2 needs room (slow process,
+low supply), from a replica of M2 fed below its saturation current (`doc/attempts/headroom.md`), and the
+shaper's fold node sits about 25 mV higher than before for XMsink. The inl testbench prints compression, the gain
+at 16 fC against the gain at 1 fC: 0.95%, 1.07% and 1.26% at tt, ss_cold and ff_hot, the 16 fC gain the lower.
 
 ## Results
 
-From `make signoff` on commit 27924c5 (`signoff run signoff/core.toml` and `signoff run signoff/aarix.toml`,
-both SIGNOFF PASS, 16.5 minutes on 8 cores), as `tools/results.py` writes them into doc/results.md. Every
-transistor row simulates the extracted core with every other block from its schematic. The sign-off labels these
-rows "on the schematic", and the run folders show the core taken from its extraction (their cells.spice reads
-"core, extracted by the project"). "Worst at" names the corner where the worst figure was read. Stretch rows
-that miss gate nothing and are on the pending list with their reasons.
+From `make signoff` on commit da10845 (`signoff run signoff/core.toml`, SIGNOFF PASS, and `signoff run
+signoff/aarix.toml`, SIGNOFF OPEN with the two hold rows on the pending list), as `tools/results.py` writes them
+into doc/results.md. Every transistor row simulates the extracted core with every other block from its schematic.
+The sign-off labels these rows "on the schematic", and the run folders show the core taken from its extraction
+(their cells.spice reads "core, extracted by the project"). "Worst at" names the corner where the worst figure was
+read. Stretch rows that miss gate nothing and are on the pending list with their reasons.
 
 | Row | Limit | Least | Typical | Greatest | Unit | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| ENC at 10 pF, 250 ns peaking, from transistor .noise | at most 450 | 272.27 | 315.67 | 380.29 | e | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Peaking time before trim, from a transistor transient | at least 190, at most 320 | 206.85 | 243.16 | 284.75 | ns | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| INL from 0.5 to 16 fC against a best-fit line, share of full scale | at most 3 | 0.076295 | 0.076295 | 0.29745 | % | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Nominal 4 fC injection against a 4 fC current pulse at 10 pF, before trim | at most 15 | 2.9198 | 2.9198 | 12.694 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| 4 fC pulse 10 us after enable against its settled amplitude | at most 5 | 0.017507 | 0.15542 | 0.17595 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| Active power at typical, whole circuit with transistor-level sequencer, counter running | at most 1.5 | 1.3055 | 1.3055 | 1.3055 | mW | tt | extracted core, other blocks schematic | met on the schematic |
-| Supply current while powered down, clock running, transistor-level sequencer | at most 5 | 2.7742 | 3.0319 | 4.2488 | uA | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Model central-strip ENC against the transistor strip bench | at most 15 | 0.73676 | 0.73676 | 0.73676 | % | tt | model, against the extracted core | met on the schematic |
-| Charge gain of the whole circuit at typical | at least 6.8, at most 9.2 | 8.4238 | 8.4238 | 8.4238 | mV/fC | tt | extracted core, other blocks schematic | met on the schematic |
-| Charge gain of the whole circuit at every corner | at least 6, at most 10 | 7.9037 | 8.4238 | 8.445 | mV/fC | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Charge gain over fixed-seed mismatch samples | at least 6, at most 10 | 8.3866 |  | 8.453 | mV/fC | tt sample 5 | extracted core, other blocks schematic | met on the schematic |
-| Charge amplifier loop phase margin, worst of 0, 10 and 20 pF | at least 55 | 77.681 | 82.684 | 90.058 | deg | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Shaper amplifier loop phase margin | at least 55 | 85.672 | 85.672 | 86.372 | deg | tt | extracted core, other blocks schematic | met on the schematic |
-| Bias start-up, worst of power-down release and supply ramp | at most 2 | 0.48489 | 0.50936 | 0.50936 | us | tt | extracted core, other blocks schematic | met on the schematic |
+| ENC at 10 pF, 250 ns peaking, from transistor .noise | at most 450 | 287.69 | 334.98 | 405.24 | e | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Peaking time before trim, from a transistor transient | at least 190, at most 320 | 206.65 | 243.49 | 284.87 | ns | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| INL from 0.5 to 16 fC against a best-fit line, share of full scale | at most 3 | 0.076298 | 0.076298 | 0.11855 | % | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Nominal 4 fC injection against a 4 fC current pulse at 10 pF, before trim | at most 15 | 2.9047 | 2.9047 | 12.665 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| 4 fC pulse 10 us after enable against its settled amplitude | at most 5 | 0.024355 | 0.17072 | 0.27702 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Active power at typical, whole circuit with transistor-level sequencer, counter running | at most 1.5 | 1.3143 | 1.3143 | 1.3143 | mW | tt | extracted core, other blocks schematic | met on the schematic |
+| Supply current while powered down, clock running, transistor-level sequencer | at most 5 | 2.5771 | 2.7402 | 3.8242 | uA | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Model central-strip ENC against the transistor strip bench | at most 15 | 1.1737 | 1.1737 | 1.1737 | % | tt | model, against the extracted core | met on the schematic |
+| Charge gain of the whole circuit at typical | at least 6.8, at most 9.2 | 7.6047 | 7.6047 | 7.6047 | mV/fC | tt | extracted core, other blocks schematic | met on the schematic |
+| Charge gain of the whole circuit at every corner | at least 6, at most 10 | 7.2545 | 7.6047 | 7.723 | mV/fC | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Charge gain over fixed-seed mismatch samples | at least 6, at most 10 | 7.5756 |  | 7.6507 | mV/fC | tt sample 6 | extracted core, other blocks schematic | met on the schematic |
+| Charge amplifier loop phase margin, worst of 0, 10 and 20 pF | at least 55 | 82.679 | 87.085 | 95.713 | deg | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Shaper amplifier loop phase margin | at least 55 | 85.406 | 85.406 | 85.923 | deg | tt | extracted core, other blocks schematic | met on the schematic |
+| Bias start-up, worst of power-down release and supply ramp | at most 2 | 0.48695 | 0.51035 | 0.51035 | us | tt | extracted core, other blocks schematic | met on the schematic |
 | Self-checking sequencer bench failures | at most 0 | 0 | 0 | 0 |  | tt | RTL and gate-level netlist | met |
 | Unknown outputs after reset of the gate-level netlist in Icarus | at most 0 | 0 | 0 | 0 |  | tt | RTL and gate-level netlist | met |
 | Routing violations of the sequencer in the stock OpenROAD flow | at most 0 | 0 | 0 | 0 |  | tt | routed sequencer | met |
 | Worst setup slack at the slow corner with 5% derate | at least 0 | 23.167 | 23.167 | 23.167 | ns | tt | routed sequencer | met |
 | Worst hold slack at the fast corner with 5% derate | at least 0 | 0.133 | 0.133 | 0.133 | ns | tt | routed sequencer | met |
-| Signal-to-noise with 4 fC on the central strip, from transistors | at least 50 | 33.186 | 33.186 | 33.186 |  | tt | extracted core, other blocks schematic | missed on the schematic (stretch) |
-| ENC slope from 0 to 20 pF | at most 20 | 14.25 | 14.25 | 14.25 | e/pF | tt | extracted core, other blocks schematic | met on the schematic (stretch) |
-| 4 fC pulse 10 us after enable against its settled amplitude, with vddd 0.24 V below vdd | at most 5 | 0.00088583 |  | 0.00088583 | % | ff_hot vddd=1.08 | extracted core, other blocks schematic | met on the schematic |
-| 4 fC on the central strip 10 us after enable against its settled amplitude, after a long power-down | at most 5 | 0.0087954 | 0.0087954 | 0.12135 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| powered-down input level against the active one; a few mV above it, Rf saturates after wake-up on a strip | at least -30, at most 5 | -24.395 |  | -1.5726 | mV | ff_hot sample 9 | extracted core, other blocks schematic | met on the schematic |
-| powered-down input level against the active one, slow at 1.08 V and 85 C | at least -30, at most 5 | -9.7407 |  | -9.7407 | mV | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
-| powered-down input level against the active one, fast at 1.32 V and -20 C | at least -30, at most 5 | -17.594 |  | -17.594 | mV | ff_hot temp=-20 | extracted core, other blocks schematic | met on the schematic |
-| 4 fC on the central strip 10 us after enable against its settled amplitude, slow at 1.08 V and 85 C | at most 5 | 0.44231 |  | 0.44231 | % | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
-| always-on hold current within 2% of its final value after a supply ramp from 0 V | at most 2 | 0.217 | 0.333 | 1.015 | us | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| signal-to-noise with 4 fC on the central strip at every corner (stretch) | at least 50 | 28.79 | 33.186 | 38.315 |  | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
-| DC voltage across Rpz before the pulse, v(a) - v(b) | at least -10, at most 10 | -7.304 |  | 6.6565 | mV | tt sample 8 | extracted core, other blocks schematic | met on the schematic |
-| DC voltage across Rpz before the pulse, fast at 1.08 V and 85 C | at least -10, at most 10 | -5.5304 |  | -5.5304 | mV | ff_hot vdd=1.08 vddd=1.08 | extracted core, other blocks schematic | met on the schematic |
-| 4 fC pulse 2 us after the charge, share of its peak, either sign | at most 1 | 0.029658 |  | 0.98976 | % | ss_cold sample 1 | extracted core, other blocks schematic | met on the schematic (stretch) |
-| Fall of the charge gain from 0 to 20 pF, share of the gain at 0 pF | at most 5 | 13.077 | 13.698 | 18.379 | % | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
-| Neighbour strip's amplitude against the central strip's, 4 fC on the central strip | at most 8 | 12.232 | 12.658 | 14.679 | % | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
-| Output for each mV of vdd ripple, as charge at the input, worst frequency from 10 kHz to 10 MHz | at most 400 | 923.75 | 969.9 | 1050.6 | e/mV | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Signal-to-noise with 4 fC on the central strip, from transistors | at least 50 | 32.662 | 32.662 | 32.662 |  | tt | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| ENC slope from 0 to 20 pF | at most 20 | 14.434 | 14.434 | 14.434 | e/pF | tt | extracted core, other blocks schematic | met on the schematic (stretch) |
+| 4 fC pulse 10 us after enable against its settled amplitude, with vddd 0.24 V below vdd | at most 5 | 0.037668 |  | 0.037668 | % | ff_hot vddd=1.08 | extracted core, other blocks schematic | met on the schematic |
+| 4 fC on the central strip 10 us after enable against the same pulse on a settled strip, after a long power-down | at most 5 | 0.72064 | 0.99279 | 0.99279 | % | tt | extracted core, other blocks schematic | met on the schematic |
+| powered-down input level against the active one, within what keeps the wake-up baseline shift under 0.5 fC | at least -7, at most 3 | -11.881 |  | 3.5536 | mV | ff_hot sample 3 | extracted core, other blocks schematic | missed on the schematic |
+| powered-down input level against the active one, slow at 1.08 V and 85 C | at least -1.7, at most 2.9 | 1.9531 |  | 1.9531 | mV | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
+| powered-down input level against the active one, fast at 1.32 V and -20 C | at least -6.5, at most 0.5 | -9.7936 |  | -9.7936 | mV | ff_hot temp=-20 | extracted core, other blocks schematic | missed on the schematic |
+| 4 fC on the central strip 10 us after enable against the same pulse on a settled strip, slow at 1.08 V and 85 C | at most 5 | 0.098127 |  | 0.098127 | % | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
+| Rest level of out 10 us after enable on the strip against the settled strip's, as charge at the input | at most 0.5 | 0.29299 | 0.45076 | 0.45076 | fC | tt | extracted core, other blocks schematic | met on the schematic |
+| Rest level of out 10 us after enable on the strip against the settled strip's, slow at 1.08 V and 85 C | at most 0.5 | 0.34544 |  | 0.34544 | fC | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
+| 4 fC pulse 2 us after 16 fC, with the 16 fC response subtracted, against the lone 4 fC pulse, either sign | at most 2 | 0.6722 | 0.84235 | 1.993 | % | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| always-on hold current within 2% of its final value after a supply ramp from 0 V | at most 2 | 0.347 | 0.347 | 1.051 | us | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| signal-to-noise with 4 fC on the central strip at every corner (stretch) | at least 50 | 27.805 | 32.662 | 37.654 |  | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| DC voltage across Rpz before the pulse, v(a) - v(b) | at least -10, at most 10 | -6.0603 |  | 8.1646 | mV | ss_cold sample 7 | extracted core, other blocks schematic | met on the schematic |
+| DC voltage across Rpz before the pulse, fast at 1.08 V and 85 C | at least -10, at most 10 | -4.5812 |  | -4.5812 | mV | ff_hot vdd=1.08 vddd=1.08 | extracted core, other blocks schematic | met on the schematic |
+| 4 fC pulse 2 us after the charge, share of its peak, either sign | at most 1 | 0.01565 |  | 0.99448 | % | ss_cold sample 8 | extracted core, other blocks schematic | met on the schematic (stretch) |
+| Smallest Vds - Vdsat of the signal-path devices at rest | at least 50 | 61.605 | 103.5 | 103.5 | mV | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Smallest Vds - Vdsat of the signal-path devices at rest, slow at 1.08 V and 85 C | at least 50 | 62.088 |  | 62.088 | mV | ss_cold temp=85 | extracted core, other blocks schematic | met on the schematic |
+| Smallest Vds - Vdsat of the signal-path devices at rest, fast at 1.32 V and -20 C | at least 50 | 137.69 |  | 137.69 | mV | ff_hot temp=-20 | extracted core, other blocks schematic | met on the schematic |
+| Gain at 16 fC against the gain at 1 fC, either sign | at most 2 | 0.95494 | 0.95494 | 1.2632 | % | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Fall of the charge gain from 0 to 20 pF, share of the gain at 0 pF | at most 5 | 14.464 | 16.152 | 19.24 | % | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Neighbour strip's amplitude against the central strip's, 4 fC on the central strip | at most 8 | 12.738 | 13.56 | 14.982 | % | ff_hot | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Output for each mV of vdd ripple, as charge at the input, worst frequency from 10 kHz to 10 MHz | at most 400 | 981.1 | 981.1 | 1042.9 | e/mV | ss_cold | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| out - out_ref for each mV of vdd ripple, as charge at the input, worst frequency from 10 kHz to 10 MHz | at most 400 | 283.03 | 283.03 | 351.31 | e/mV | ff_hot | extracted core, other blocks schematic | met on the schematic |
 | Self-checking sequencer bench failures on the gate-level netlist | at most 0 | 0 | 0 | 0 |  | tt | RTL and gate-level netlist | met |
-| Series noise resistance R_N of the amplifier model, from the ENC slope and the peaking time | at most 168 | 82.782 | 82.782 | 82.782 | Ohm | tt | model, against the extracted core | met on the schematic |
-| ENC at 0 pF of the model's line alpha + beta*Cd | at most 250 | 190.33 | 190.33 | 190.33 | e | tt | model, against the extracted core | met on the schematic |
-| Charge gain predicted from the block values against the transistor transient at 10 pF | at most 15 | 5.6645 | 5.6645 | 5.6645 | % | tt | model, against the extracted core | met on the schematic |
-| Peaking time predicted from the block values against the transistor transient at 10 pF | at most 8 | 0.45313 | 0.45313 | 0.45313 | % | tt | model, against the extracted core | met on the schematic |
+| Series noise resistance R_N of the amplifier model, from the ENC slope and the peaking time | at most 168 | 85.054 | 85.054 | 85.054 | Ohm | tt | model, against the extracted core | met on the schematic |
+| ENC at 0 pF of the model's line alpha + beta*Cd | at most 250 | 207.04 | 207.04 | 207.04 | e | tt | model, against the extracted core | met on the schematic |
+| Charge gain predicted from the block values against the transistor transient at 10 pF | at most 15 | 5.0415 | 5.0415 | 5.0415 | % | tt | model, against the extracted core | met on the schematic |
+| Peaking time predicted from the block values against the transistor transient at 10 pF | at most 8 | 1.1653 | 1.1653 | 1.1653 | % | tt | model, against the extracted core | met on the schematic |
 
 | Row of `signoff/core.toml` (the drawn core alone) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Charge amplifier step at csa_out, 4 fC at 10 pF, the shaper's input network as load | 3.5 to 5.5 mV/fC | 4.35 | 4.04 | 4.47 |
+| Charge amplifier step at csa_out, 4 fC at 10 pF, the shaper's input network as load | 3.5 to 5.5 mV/fC | 3.94 | 3.71 | 4.08 |
 | N+ areas farther than 20 um from a substrate tie (LU.b, `tools/rules.py`) | 0 | 0 | - | - |
 | Spaces below the kit's wide-metal rules (`tools/rules.py`) | 0 | 0 | - | - |
 

@@ -3,12 +3,13 @@
 Aarix is one readout channel for a silicon microstrip detector, built in IHP SG13G2 and run from 1.2 V. A
 charge amplifier with one wide PMOS input integrates the strip charge on a 176 fF MIM capacitor, a
 pole-zero-cancelled CR-RC shaper turns the step into a pulse that peaks near 250 ns, and an NMOS source follower
-drives the 200 fF input of a discriminator. The noise is 316 e rms at 10 pF and 27 C, and at most 380 e at any
+drives the 200 fF input of a discriminator. The noise is 335 e rms at 10 pF and 27 C, and at most 405 e at any
 corner. A small sequencer powers the channel up on the chip's power-pulse enable, and a charge-injection switch lets
 a tester check the channel without a detector.
 
-Every figure in this datasheet comes from one sign-off run, `make signoff` on commit 27924c5 (`signoff run
-signoff/core.toml` and `signoff run signoff/aarix.toml`, both SIGNOFF PASS), unless it names another. The curves are drawn from that run's folders by `tools/plots.py`, and
+Every figure in this datasheet comes from one sign-off run, `make signoff` on commit da10845 (`signoff run
+signoff/core.toml`, SIGNOFF PASS, and `signoff run signoff/aarix.toml`, SIGNOFF OPEN with the two hold-window
+rows on the pending list), unless it names another. The curves are drawn from that run's folders by `tools/plots.py`, and
 [doc/results.md](results.md) lists every row of the run.
 
 ## Block diagram
@@ -28,17 +29,17 @@ signoff/core.toml` and `signoff run signoff/aarix.toml`, both SIGNOFF PASS), unl
 
 The input device M1 (2000/0.35 um, about 750 uA) has its source on vdd, and a replica at 1/16 of its current sets
 the level at which the shaper's input runs, so that Rpz sees the same voltages as Rf. While the channel is powered
-down, an always-on reference of about 1.7 uA holds the input within a few mV of its active level (1.7 to 5.2 mV
-below it at the three corners), so the strip does not have to be recharged through Rf at wake-up. Out then rests
-within 0.41 fC of its settled level 10 us after enable on the strip, and a pulse reads within 1.2% of its settled
-amplitude (`signoff sim signoff/aarix.toml wake_strip --corner tt,ss_cold,ff_hot` on c6d9e42).
+down, an always-on reference of about 1.7 uA holds the input within a few mV of its active level, so the strip
+does not have to be recharged through Rf at wake-up. Out then rests within 0.45 fC of its settled level 10 us
+after enable on the strip, and a pulse reads within 1.0% of its settled amplitude, at the three corners and at
+ss, 1.08 V, 85 C.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | in | analog input | Detector strip; positive charge (holes) gives a positive pulse at out |
-| out | analog output | Shaped pulse into 200 fF, 8.4 mV/fC at typical |
+| out | analog output | Shaped pulse into 200 fF, 7.6 mV/fC at typical |
 | out_ref | analog output | out's rest level with no signal, into 200 fF; refer the discriminator's threshold to it |
 | vcal | analog input | Calibration line; a step of 160 mV injects 4 fC through 25 fF while inject is high |
 | clk | digital input | 40 MHz chip clock |
@@ -90,9 +91,11 @@ The first edge is the first rising edge of clk after enable rises. inject follow
 
 The curve shows out from enable on, with 4 fC at 10 us and 25 us. While powered down, out sits near vdd. It
 falls once the bias starts, swings while the input and the shaper find their levels in the settle phase, and
-rests at its baseline from about 3 us on. 10 us after enable the pulse is within 0.02 to 0.18% of its settled
-amplitude over the corners (limit 5%), and within 0.44% on the nine-strip network after a long power-down at ss,
-1.08 V and 85 C.
+rests at its baseline from about 3 us on. 10 us after enable the pulse is within 0.02 to 0.28% of its settled
+amplitude over the corners (limit 5%). On the nine-strip network after a long power-down, against a second channel
+whose strip was settled from an operating point with the channel enabled, it reads 0.72 to 0.99% low at the corners
+and 0.10% high at ss, 1.08 V and 85 C, and out rests 0.29 to 0.45 fC (as charge at the input) below its settled
+level, -0.35 fC at ss, 1.08 V and 85 C.
 
 ## Results
 
@@ -104,21 +107,24 @@ generated from the same run.
 
 | Figure | Limit | ss_cold | tt | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| ENC at 10 pF, 250 ns, transistor .noise | at most 450 | 272.3 | 315.7 | 380.3 | e rms | extracted core |
-| Peaking time before trim | 190 to 320 | 284.7 | 243.2 | 206.8 | ns | extracted core |
-| INL, 0.5 to 16 fC, share of full scale | at most 3 | 0.08 | 0.08 | 0.30 | % | extracted core |
-| Charge gain of the whole circuit (wake testbench) | 6 to 10 (6.8 to 9.2 at tt) | 7.90 | 8.42 | 8.44 | mV/fC | extracted core |
-| Injection of 4 fC against a 4 fC current pulse | at most 15 | 12.7 | 2.9 | 6.0 | % | extracted core |
-| Pulse 10 us after enable against its settled amplitude | at most 5 | 0.18 | 0.16 | 0.02 | % | extracted core |
-| Active power, counter running | at most 1.5 at tt | 1.139 | 1.306 | 1.462 | mW | extracted core |
-| Supply current while powered down, clock running | at most 5 | 2.77 | 3.03 | 4.25 | uA | extracted core |
-| Charge amplifier phase margin, worst of 0, 10 and 20 pF | at least 55 | 90.1 | 82.7 | 77.7 | degrees | extracted core |
-| Bias start-up | at most 2 | 0.50 | 0.51 | 0.48 | us | schematic |
-| Model central-strip ENC against transistors | at most 15 at tt | | 0.74 | | % | model and extracted core |
-| ENC slope, 0 to 20 pF (stretch) | at most 20 at tt | 11.7 | 14.2 | 17.4 | e/pF | extracted core |
-| Signal-to-noise, 4 fC on the central strip (stretch) | at least 50 at tt | 38.3 | 33.2 | 28.8 | | extracted core |
+| ENC at 10 pF, 250 ns, transistor .noise | at most 450 | 287.7 | 335.0 | 405.2 | e rms | extracted core |
+| Peaking time before trim | 190 to 320 | 284.9 | 243.5 | 206.7 | ns | extracted core |
+| INL, 0.5 to 16 fC, share of full scale | at most 3 | 0.09 | 0.08 | 0.12 | % | extracted core |
+| Charge gain of the whole circuit (wake testbench) | 6 to 10 (6.8 to 9.2 at tt) | 7.25 | 7.60 | 7.72 | mV/fC | extracted core |
+| Injection of 4 fC against a 4 fC current pulse | at most 15 | 12.7 | 2.9 | 6.7 | % | extracted core |
+| Pulse 10 us after enable against its settled amplitude | at most 5 | 0.28 | 0.17 | 0.02 | % | extracted core |
+| The same on the strip network, against a settled strip | at most 5 | 0.96 | 0.99 | 0.72 | % | extracted core |
+| Active power, counter running | at most 1.5 at tt | | 1.314 | | mW | extracted core |
+| Supply current while powered down, clock running | at most 5 | 2.58 | 2.74 | 3.82 | uA | extracted core |
+| Charge amplifier phase margin, worst of 0, 10 and 20 pF | at least 55 | 95.7 | 87.1 | 82.7 | degrees | extracted core |
+| Bias start-up | at most 2 | 0.51 | 0.51 | 0.49 | us | schematic |
+| Model central-strip ENC against transistors | at most 15 at tt | | 1.17 | | % | model and extracted core |
+| Supply rejection, out - out_ref (own row) | at most 400 | 294 | 283 | 351 | e per mV | extracted core |
+| Smallest Vds - Vdsat of the signal path at rest (own row) | at least 50 | 61.6 | 103.5 | 82.8 | mV | extracted core |
+| ENC slope, 0 to 20 pF (stretch) | at most 20 at tt | | 14.4 | | e/pF | extracted core |
+| Signal-to-noise, 4 fC on the central strip (stretch) | at least 50 at tt | 37.7 | 32.7 | 27.8 | | extracted core |
 
-Over ten fixed-seed mismatch samples at tt the charge gain stays within 8.39 to 8.45 mV/fC. The sequencer's
+Over ten fixed-seed mismatch samples at each corner the charge gain stays within 7.58 to 7.65 mV/fC at tt. The sequencer's
 testbench and reset test found no failure and no unknown, and in the stock OpenROAD flow it routes with no
 violation, with 23.2 ns of setup slack at the slow corner and 0.13 ns of hold slack at the fast one
 (`doc/flow.md`).
@@ -138,18 +144,18 @@ transistor channels on the same network. `doc/model.md` gives the equations and 
 
 | Model parameter at tt | Model | Transistors |
 |---|---|---|
-| alpha (ENC at 0 pF) | 190.3 e | |
-| beta (slope) | 14.25 e/pF | |
-| Cin = alpha/beta - Cf | 13.2 pF | |
-| R_N = 2 beta^2 tau / (e^2 k T) | 82.8 Ohm | |
-| Central-strip ENC, 4 fC at the centre of strip 5 | 746.8 e | 752.3 e (0.74% apart) |
-| Charge gain at 10 pF | 8.90 mV/fC | 8.43 mV/fC |
-| Peaking time at 10 pF | 244.3 ns | 243.2 ns |
-| Leakage (10 nA) and bias resistor (10 MOhm) terms | 167.4 e and 120.4 e | |
+| alpha (ENC at 0 pF) | 207.0 e | |
+| beta (slope) | 14.43 e/pF | |
+| Cin = alpha/beta - Cf | 14.2 pF | |
+| R_N = 2 beta^2 tau / (e^2 k T) | 85.1 Ohm | |
+| Central-strip ENC, 4 fC at the centre of strip 5 | 755.4 e | 764.4 e (1.17% apart) |
+| Charge gain at 10 pF | 7.99 mV/fC | 7.61 mV/fC |
+| Peaking time at 10 pF | 246.3 ns | 243.5 ns |
+| Leakage (10 nA) and bias resistor (10 MOhm) terms | 167.6 e and 120.5 e | |
 
 The central-strip ENC is about twice the ENC at 10 pF, because only part of the charge crosses the coupling
 capacitors to the strip's end and the 30 Ohm/cm metal line adds series noise of its own. The signal-to-noise
-ratio on the strip is 33.2 at tt, against the stretch target of 50. The detector alone limits it to about 55.
+ratio on the strip is 32.7 at tt, against the stretch target of 50. The detector alone limits it to about 55.
 On the model's line, ENC reaches 618 e at 30 pF, against 641 e from transistor .noise (`make records` on
 commit e32e8c0, `doc/records/enc.md`).
 
@@ -159,28 +165,27 @@ commit e32e8c0, `doc/records/enc.md`).
 
 ![INL residuals](plots/inl.png)
 
-The charge gain at out is 8.43 mV/fC at tt and 7.88 to 8.51 mV/fC over the corners, with the peaking
-time between 207 and 285 ns (slow passives make it longest). A 16 fC pulse stays linear within 0.30% of
-full scale. With Rpz set for the charge amplifier's real feedback pole, a 4 fC pulse is back within 0.02% of its
-peak 2 us after the charge at tt and within 0.72% at ss_cold, where the passives are slowest, and within 0.99%
-over the mismatch samples of all three corners.
+The charge gain at out is 7.60 mV/fC at tt and 7.23 to 7.74 mV/fC over the corners, with the peaking
+time between 207 and 285 ns (slow passives make it longest). A 16 fC pulse stays linear within 0.12% of
+full scale, and its gain lies 0.95 to 1.26% below the gain at 1 fC (compression, limit 2%). With Rpz set for the
+charge amplifier's real feedback pole, a 4 fC pulse is back within 0.01% of its peak 2 us after the charge at tt
+and within 0.68% at ss_cold, where the passives are slowest, and within 0.99% over the mismatch samples of all
+three corners. A 4 fC pulse 2 us after a 16 fC pulse, with the 16 fC response subtracted, reads 0.84%, 0.67% and
+1.99% above a lone one at tt, ss_cold and ff_hot (pileup testbench, limit 2%).
 
 ## Supply rejection
 
 ![supply rejection](plots/psrr.png)
 
-With the detector returned to vdd, a ripple on vdd appears at out as 920 to 1,050 electrons at the input for
-each millivolt, worst between 1.9 and 4.7 MHz, and about 700 e per mV below 100 kHz. Below the band out's rest
-level follows vdd, and out_ref follows it the same way, so a discriminator whose threshold is referred to out_ref
-sees the rest-level part only as 6 to 7 e per mV at 10 kHz. In the band M1's gate-drain overlap (about 0.7 pF) goes
-to the fold node, which follows 0.6 of vdd, so the overlap sees 40% of the ripple. Between out and out_ref that part
-reads 1,150 to 1,660 e per mV, worst between 0.6 and 0.84 MHz, against the target of 400. On out alone it partly
-cancels the rest-level part, which is why out alone reads lower. A cascode on M1's drain referred to vdd would
-remove it, and behind a charge amplifier free of ripple out - out_ref reads 186 to 210 e per mV. Figures from
-`signoff sim signoff/aarix.toml psrr --corner tt,ss_cold,ff_hot` on commit dcb57f2.
+With the detector returned to vdd, a ripple on vdd appears between out and out_ref as 283, 294 and 351 electrons
+at the input for each millivolt at tt, ss_cold and ff_hot, at the worst frequency from 10 kHz to 10 MHz (limit
+400). Refer the discriminator's threshold to out_ref: out alone follows vdd below the band, and reads 981 to 1,043
+e per mV. In the band M1's gate-drain overlap sees the ripple between the input and the fold node, and the core
+bias lets the fold node follow 92.5% of it, where the overlap's charge cancels the ripple current of the folding
+sink's output conductance. At the six crossings of the ranges out - out_ref reads 266 to 443 e per mV
+(`doc/crossings.md`).
 
-At rest out - out_ref is -0.5, -4.3 and +2.8 mV at tt, ss_cold and ff_hot (the same runs), at most 0.55 fC at
-the input.
+At rest out - out_ref is -0.8, -4.3 and +2.4 mV at tt, ss_cold and ff_hot, at most 0.6 fC at the input.
 
 ## Recovery after large pulses and rate
 
@@ -203,22 +208,23 @@ its rest.
 
 ![core layout](core_layout.png)
 
-The core (charge amplifier and injection) is drawn with the kit's PCells placed by gdstk. It covers 10,281 um2,
+The core (charge amplifier and injection) is drawn with the kit's PCells placed by gdstk. It covers 10,304 um2,
 is DRC-clean and LVS-matched, and its extraction is what every transistor figure above simulates. The bias, the
 core's bias legs and filters, the shaper and the sequencer are simulated from their schematics and are not drawn.
 
 ## Unmet figures
 
-Every binding row of the specification and every own row is met in the run named above. The figures below are
-not, and each is on the pending list with its reason.
+Every binding row of the specification is met in the run named above, and so is every own row but the two
+windows of the hold. The figures below are not met, and each is on the pending list with its reason.
 
 | Figure | Target | Reached | Why |
 |---|---|---|---|
-| Signal-to-noise on the central strip (stretch) | at least 50 | 33.2 at tt, 28.8 at ff_hot | the detector alone limits it to about 55 through charge division and the metal line's noise |
-| Gain change from 0 to 20 pF (own stretch row) | at most 5% | 13.1 to 18.4% | csa_out drives Rs and C1 directly, and no buffer is built |
-| Neighbour strip against the central one (own stretch row) | at most 8% | 12.2 to 14.7% | the same cause as the gain change |
-| Supply rejection (own stretch row) | at most 400 e/mV | 920 to 1,050 e/mV | M1's gate-drain overlap still sees 40% of the ripple, and the output's baseline follows vdd through b |
+| Held input against its active level, 10 mismatch samples at each corner (own row) | -7 to +3 mV | -11.9 to +3.6 mV | the window keeps the wake-up shift of out within 0.5 fC, and the hold device's mismatch (3.4 mV sigma) exceeds it; a slow baseline holder is not built |
+| The same at ff, 1.32 V, -20 C (own row) | -6.5 to +0.5 mV | -9.8 mV | the hold reference's mix leaves about 6 mV between the cold, high-supply and hot, low-supply crossings |
+| Signal-to-noise on the central strip (stretch) | at least 50 | 32.7 at tt, 27.8 at ff_hot | the detector alone limits it to about 55 through charge division and the metal line's noise |
+| Gain change from 0 to 20 pF (own stretch row) | at most 5% | 14.5 to 19.2% | csa_out drives Rs and C1 directly, and no buffer is built |
+| Neighbour strip against the central one (own stretch row) | at most 8% | 12.7 to 15.0% | the same cause as the gain change |
+| Supply rejection on out alone (own stretch row) | at most 400 e/mV | 981 to 1,043 e/mV | out's rest level follows vdd through b; out - out_ref meets 400 |
 | Tail 2 us after a 4 fC pulse at two crossings (own stretch target) | at most 1% | 1.64% at ss, 1.08 V, 85 C and 1.06% at ff, 1.32 V, 85 C with slow passives (`doc/crossings.md`, commit 9291347) | the slow passives put the peaking time near 300 ns, and the pulse decays that slowly of itself |
-| Voltage across Rpz at ff, 1.08 V, -20 C with fast passives (own target, no row) | within 10 mV | -10.7 mV (`doc/crossings.md`, commit 9291347) | the fold node sits about 0.1 V higher there than at 85 C, so M1's gate current is smaller than the core bias expects |
 
 The recovery and rate figures come from the model alone, and the noise of a clocked circuit is not simulated.
