@@ -60,6 +60,5 @@ insensitive to the hold offset, is the fix that remains.
 With the rest of the second revision in place (the single load, the fold node's floor, Rpz of 17 units) the
 shift at ss, 1.08 V, 85 C read -0.54 fC at a hold offset of +2.7 mV (`make signoff` on 24c57c9). A hold diode 1.5%
 narrower than a unit lowers the held input by about 0.6 mV and puts the shift at 0.45, 0.43 and 0.29 fC at tt,
-ss_cold and ff_hot and -0.35 fC there. The held input then sits -5.2 to +3.6 mV from its active level at the
-corners and their samples' nominals, spans -11.9 to +3.6 mV over the 30 samples, and reads -9.8 mV at ff, 1.32 V,
--20 C (`make signoff` on da10845), so both rows stay on the pending list.
+ss_cold and ff_hot and -0.35 fC there. The held input then spans -11.9 to +3.6 mV over the 30 samples and reads
+-9.8 mV at ff, 1.32 V, -20 C (`make signoff` on da10845), so both rows stay on the pending list.
