@@ -305,6 +305,15 @@ the entry.
   35 mV at ss, 1.08 V, 85 C, because the shaper's fold node sits near 0.25 V. Fixed by a 13% longer XRfold
   (205 um), which raises that node by about 25 mV: XMsink keeps 62 mV there and the shaper's cascode XMcas 104 mV
   at ss_cold (`signoff sim signoff/aarix.toml headroom --corner tt,ss_cold,ff_hot --samples 0`, commit e9280ad).
+- **The wake-up shift of out read -0.54 fC at ss, 1.08 V, 85 C** against 0.5 fC (`make signoff` on 24c57c9),
+  once the single load, the fold node's floor and the shaper's changes were in. The held input sat 2.7 mV above
+  its active level there, and the shift was 0.35, 0.30 and 0.22 fC at tt, ss_cold and ff_hot. Fixed by a hold
+  diode 1.5% narrower than a unit, which lowers the held input by about 0.6 mV: 0.45, 0.43, 0.29 and -0.35 fC
+  (`make signoff` on da10845). The margin is small at tt and ss_cold.
+- **A 4 fC pulse 2 us after 16 fC read 2.01% high at ff_hot** against 2% (pileup testbench before commit e9280ad,
+  Rpz of 18 units). Rpz of 17 units, where the tail of a lone pulse is nearest zero at tt and ff_hot, gives 1.99%
+  and tails of 0.01%, 0.68% and 0.08% at tt, ss_cold and ff_hot (`make signoff` on da10845,
+  doc/attempts/gain_memory.md).
 
 ## Sequencer and testbenches
 

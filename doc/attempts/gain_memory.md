@@ -66,3 +66,11 @@ confirms that the memory does not come from the strip's recharge.
 None of the three meets the row at ff_hot. A linear Rf over csa_out's whole excursion needs either a gate drive
 that vgf cannot reach at ss_cold or a feedback resistor whose gate follows its own source, and M1's gate current
 at ff_hot must leave Rf's operating point near zero volts.
+
+## Outcome
+
+The row was met by the later changes of the charge amplifier, not by a change aimed at it. With the single load
+device, the merged core carrying M1's finger fringe and Rpz at 18 units the memory read 0.86%, 0.62% and 2.01% at
+tt, ss_cold and ff_hot (`signoff sim signoff/aarix.toml pileup --corner tt,ss_cold,ff_hot --samples 0` before
+commit e9280ad). Rpz at 17 units, where the 2 us tail of a lone pulse is nearest zero at tt and ff_hot, gives
+0.84%, 0.67% and 1.99% (`make signoff` on da10845). The margin at ff_hot is small, and the cause above remains.
