@@ -309,7 +309,7 @@ the models and the cells, and `benches/measure.py` turns what a deck writes into
 | rules (`signoff/core.toml`) | `tools/rules.py` on the drawn GDS | lu_b_violations, wide_metal_violations | latchup_ties, wide_metal_spacing |
 
 Four planted faults check that the sign-off catches a slip: a hold-reference mirror drawn ten times too wide
-(`tests/faults/hold_mirror_width.patch`, caught by input_hold), the core bias's reference diode drawn four times
+(`tests/faults/hold_mirror_width.patch`, caught by input_hold_slow_hot), the core bias's reference diode drawn four times
 too wide, which cuts M1's current and raises the model's series noise resistance
 (`tests/faults/core_bias_reference_width.patch`, caught by model_series_resistance), settle ending one clock late
 in the sequencer (`tests/faults/settle_count.patch`, caught by logic_bench), and in the layout the top plate of Cf
