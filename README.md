@@ -210,28 +210,30 @@ DRC (the kit's KLayout deck) found no error and LVS matched in that run.
 
 ## Noise
 
-The ENC at 10 pF and ff_hot, 380.7 e on the extracted core, splits as below. Each part was found by changing one
+The ENC at 10 pF and ff_hot, 405.2 e on the extracted core, splits as below. Each part was found by changing one
 part of the channel at a time and taking the difference in quadrature (`make noise`, which runs
-`tools/noise_breakdown.py` on copies of the blocks, at commit b8e2267). A resistor's share compares the same
-resistance as a noisy and a noiseless ideal resistor. The bias share makes every bias filter capacitor 1 mm on a
-side. The MOS devices cannot be made noiseless one at a time in these models, and ngspice's per-device noise
-vectors did not add up to the total here, so M1, its gate current, the sink, Rf, Rpz and the shaper's own devices
-remain as one figure.
+`tools/noise_breakdown.py` on copies of the blocks, on the blocks of commit da10845). A resistor's share compares
+the same resistance as a noisy and a noiseless ideal resistor. The bias share makes every bias filter capacitor
+1 mm on a side. The MOS devices cannot be made noiseless one at a time in these models, and ngspice's per-device
+noise vectors did not add up to the total here, so M1, its gate current, the sink, the load, Rf, Rpz and the
+shaper's own devices remain as one figure.
 
 | Contributor at ff_hot, 10 pF | ENC (e) |
 |---|---|
-| Rs, 94 um of rppd at csa_out | 80 |
-| R2, the shaper's feedback resistor | 55 |
-| Rb, the rppd from b to vdd | 30 |
-| Bias noise through every filter | 67 |
-| M1, its gate current, the sink, Rf, Rpz and the shaper's devices (the rest) | 361 |
-| Total | 380.7 |
+| Rs, 94 um of rppd at csa_out | 87 |
+| R2, the shaper's feedback resistor | 61 |
+| Rb, the rppd from b to vdd | 33 |
+| Bias noise through every filter | 89 |
+| M1, its gate current, the sink, the load, Rf, Rpz and the shaper's devices (the rest) | 379 |
+| Total | 405.2 |
 
-The 3.7 pF output filter removes 130 e of the follower's wideband noise (the ENC is 402 e without it). A fit of
-ENC^2 = P^2 + (S (Cd + Cin))^2 through 0, 10 and 20 pF gives a parallel part P of 193 e, a series slope S of
-21.2 e/pF and Cin of 5.5 pF, so 328 e of the 380.7 e at 10 pF (in quadrature) is series noise of the input device
-and what it carries. The ENC is a .noise figure of the static channel: the sequencer's clock is gated once ready, and ngspice
-has no periodic noise analysis.
+The 3.7 pF output filter removes 141 e of the follower's wideband noise (the ENC is 429 e without it). A fit
+of ENC^2 = P^2 + (S (Cd + Cin))^2 through 0, 10 and 20 pF gives a parallel part P of 207 e, a series slope S of
+21.8 e/pF and Cin of 6.0 pF, so 348 e of the 405.2 e at 10 pF (in quadrature) is series noise of the input
+device and what it carries. The single load (in place of the cascoded pair) and M1's finger fringe, which the
+merged netlist now carries, added about 25 e at ff_hot against the first signed-off core. The ENC is a .noise
+figure of the static channel: the sequencer's clock is gated once ready, and ngspice has no periodic noise
+analysis.
 
 ## Layout
 
