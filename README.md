@@ -273,12 +273,12 @@ their `[[cell]]`). As a check, the enc and pulse testbenches were also run on Ma
 
 | Netlist of the core | ENC at 10 pF, tt | ENC at 10 pF, ff_hot | Gain, tt | Gain, ff_hot | Peaking, tt | Tail at 2 us, tt | Tail at 2 us, ff_hot |
 |---|---|---|---|---|---|---|---|
-| merged fingers (signed off) | 332.9 e | 403.5 e | 7.621 mV/fC | 7.748 mV/fC | 245.3 ns | 1.38% | 1.54% |
-| Magic's, one device a finger | 332.9 e | 403.5 e | 7.621 mV/fC | 7.748 mV/fC | 245.3 ns | 1.40% | 1.52% |
+| merged fingers (signed off) | 334.98 e | 405.24 e | 7.606 mV/fC | 7.740 mV/fC | 243.5 ns | 0.011% | -0.076% |
+| Magic's, one device a finger | 334.98 e | 405.26 e | 7.606 mV/fC | 7.740 mV/fC | 243.5 ns | 0.034% | -0.092% |
 
 Both rows come from `signoff sim signoff/aarix.toml enc pulse --corner tt,ff_hot --samples 0 -j 2` on commit
-98fc108, the second with a copy of the configuration whose core `extracted` names build/layout/magic/core.spice.
-ENC and gain agree within 0.01%. The four runs took 39 s on the merged netlist and 67 s on Magic's.
+da10845, the second with a copy of the configuration whose core `extracted` names build/layout/magic/core.spice.
+ENC and gain agree within 0.01%.
 
 The planted layout fault of that configuration (`tests/faults/open_feedback_plate.patch`) leaves the top plate of
 Cf off the input strap, which LVS must catch.
