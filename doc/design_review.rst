@@ -320,7 +320,8 @@ figures are quoted here.
      - costs margin
      - One PMOS load of 128/2 um. The headroom testbench prints the smallest Vds - Vdsat of the signal path and
        its device. M2 then kept 1 mV at ss, 1.08 V, 85 C, which a floor under the fold node fixed (R25), and
-       XMsink 35 mV, which a longer XRfold fixed. The smallest figure is 61.6 mV (M2 at ss_cold).
+       XMsink 35 mV, which a longer XRfold fixed. The smallest figure is 61.6 mV (the follower's sink at
+       ss_cold).
      - headroom, headroom_slow_hot and headroom_fast_cold rows (headroom testbench)
      - yes
    * - R29
@@ -364,8 +365,8 @@ figures are quoted here.
      - In the electron mode csa_out must rise 70 mV further for 16 fC, which the cascoded load does not allow,
        and the 16 fC gain fell 8.7% below the 1 fC gain.
      - costs INL margin
-     - The single load of R28 (113 mV of room at rest at ff_hot). The compression row reads 0.97%, 1.09% and
-       1.29% for holes. The electron half comes with the mode.
+     - The single load of R28 (116 mV of room at rest at ff_hot). The compression row reads 0.95%, 1.07% and
+       1.26% for holes. The electron half comes with the mode.
      - compression row (inl testbench); electron rows with the mode
      - yes, for holes
    * - R35
