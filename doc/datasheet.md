@@ -211,6 +211,10 @@ its rest.
 The core (charge amplifier and injection) is drawn with the kit's PCells placed by gdstk. It covers 10,304 um2,
 is DRC-clean and LVS-matched, and its extraction is what every transistor figure above simulates. The bias, the
 core's bias legs and filters, the shaper and the sequencer are simulated from their schematics and are not drawn.
+The simulated netlist merges Magic's per-finger devices into one finger with m for the count, so that it keeps the
+kit's gate-drain fringe of every finger. On it the ENC at 10 pF and ff_hot is 405.24 e and the gain 7.740 mV/fC,
+against 405.26 e and 7.740 mV/fC on Magic's own netlist (`signoff sim signoff/aarix.toml enc pulse --corner
+tt,ff_hot --samples 0` on commit da10845, once with a copy of the configuration that names Magic's netlist).
 
 ## Unmet figures
 
