@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 out=build/crossings
 mkdir -p "$out"
 benches=("$@")
-[ ${#benches[@]} -gt 0 ] || benches=(bias hold pulse inject enc stability inl psrr)
+[ ${#benches[@]} -gt 0 ] || benches=(bias hold pulse inject enc stability inl psrr headroom pileup)
 
 corner() {
   cat <<CORNER
