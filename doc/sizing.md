@@ -119,9 +119,9 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | XMB | 1 | 1 | 1 | 0.0506 | 30.4 | 0.0506 | nmos_tt, 1 um |
 | XMP4 | 2 | 4 | 1 | 0.0506 | 23.8 | 0.0253 | pmos_tt, 2 um |
 | XMO1 | 1 | 4 | 1 | 0.0673 | 18.9 | 0.0673 | pmos_tt, 2 um |
-| XMO2 | 3 | 4 | 3 | 0.0836 | 23.7 | 0.0279 | pmos_tt, 2 um |
-| XMH1 | 1 | 4 | 1 | 0.151 | 20.9 | 0.151 | nmos_tt, 2 um |
-| XMH2 | 10 | 4 | 10 | 1.9 | 19.8 | 0.19 | nmos_tt, 2 um |
+| XMO2 | 4 | 4 | 4 | 0.111 | 23.7 | 0.0279 | pmos_tt, 2 um |
+| XMH1 | 0.985 | 4 | 1 | 0.179 | 19.9 | 0.181 | nmos_tt, 2 um |
+| XMH2 | 7 | 4 | 7 | 1.58 | 18.9 | 0.226 | nmos_tt, 2 um |
 
 ## Core bias
 
@@ -142,28 +142,28 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | Xshift_settle.XMp1 | 0.3 | 0.3 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
 | Xshift_settle.XMp2 | 0.3 | 0.3 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
 | XMref | 2 | 2.8 | 1 | 9.91 | 6.7 | 4.96 | nmos_tt, 2 um |
-| XM6 | 2.25 | 2.8 | 1 | 11.5 | 6.7 | 5.13 | nmos_tt, 2 um |
-| XM7 | 14 | 2 | 2 | 11.5 | 9.2 | 0.824 | pmos_tt, 2 um |
-| XM8 | 2.25 | 2.8 | 1 | 11.4 | 6.7 | 5.08 | nmos_tt, 2 um |
-| XM9 | 40 | 10 | 4 | 11.4 | 7.1 | 0.286 | pmos_tt, 10 um |
-| XM10 | 14 | 2 | 2 | 11.5 | 9.2 | 0.821 | pmos_tt, 2 um |
-| XM11 | 8.5 | 0.5 | 1 | 11.5 | 19.7 | 1.35 | nmos_tt, 0.5 um |
-| XMcopy | 4.5 | 2.8 | 1 | 23.8 | 6.6 | 5.29 | nmos_tt, 2 um |
-| XMcopy_switch | 8 | 0.5 | 1 | 18.6 | - | 2.32 | pmos_tt, 0.5 um |
+| XM6 | 2.25 | 2.8 | 1 | 11.7 | 6.6 | 5.19 | nmos_tt, 2 um |
+| XM7 | 32 | 2 | 4 | 11.7 | 12.8 | 0.365 | pmos_tt, 2 um |
+| XM10 | 32 | 2 | 4 | 11.7 | 12.8 | 0.364 | pmos_tt, 2 um |
+| XM11 | 8.5 | 0.5 | 1 | 11.7 | 19.6 | 1.37 | nmos_tt, 0.5 um |
+| XMcopy | 4.5 | 2.8 | 1 | 23.8 | 6.6 | 5.3 | nmos_tt, 2 um |
+| XMcopy_switch | 8 | 0.5 | 1 | 18.5 | - | 2.31 | pmos_tt, 0.5 um |
+| XMfloor_feed | 12.8 | 2 | 1 | 4.64 | 12.8 | 0.363 | pmos_tt, 2 um |
+| XMfloor_shift | 1.2 | 0.5 | 1 | 4.64 | 13.9 | 3.87 | nmos_tt, 0.5 um |
+| XMfloor_replica | 1.4 | 2.8 | 1 | 4.64 | - | 3.32 | nmos_tt, 2 um |
+| XMfloor_sense | 7 | 2.8 | 1 | 0.023 | 32.5 | 0.00329 | nmos_tt, 2 um |
+| XMfloor_load | 0.25 | 2 | 1 | 0.023 | - | 0.092 | pmos_tt, 2 um |
+| XMfloor_push | 2 | 1 | 1 | < 0.001 | - | - | pmos_tt, 1 um |
 | XMf1n | 5 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | XMf1p | 5 | 0.13 | 1 | < 0.001 | - | - | pmos_tt, 0.13 um |
 | XMf2n | 2 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | XMf2p | 2 | 0.13 | 1 | < 0.001 | - | - | pmos_tt, 0.13 um |
 | XMf3n | 2 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | XMf3p | 2 | 0.13 | 1 | < 0.001 | - | - | pmos_tt, 0.13 um |
-| XMf4n | 2 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
-| XMf4p | 2 | 0.13 | 1 | < 0.001 | - | - | pmos_tt, 0.13 um |
 | XMd1 | 0.5 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | XMd2 | 0.5 | 0.13 | 1 | < 0.001 | - | - | pmos_tt, 0.13 um |
 | XMd3 | 0.5 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
-| XMd4 | 0.5 | 0.13 | 1 | < 0.001 | - | - | pmos_tt, 0.13 um |
 | XMoff1 | 0.5 | 0.5 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
-| XMoff2 | 0.5 | 0.5 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
 | XMoff3 | 0.5 | 0.5 | 1 | < 0.001 | - | - | nmos_tt, 0.5 um |
 | XMoff4 | 0.5 | 0.5 | 1 | < 0.001 | - | - | nmos_tt, 0.5 um |
 
@@ -171,19 +171,18 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 
 | device | W (um) | L (um) | fingers | current (uA) | gm/ID (1/V) | current density (uA/um) | table |
 |---|--:|--:|--:|--:|--:|--:|---|
-| XM1 | 2000 | 0.35 | 160 | 747 | 21.8 | 0.374 | pmos_tt, 0.5 um |
+| XM1 | 2000 | 0.35 | 160 | 745 | 21.9 | 0.373 | pmos_tt, 0.5 um |
 | XM2 | 140 | 2.8 | 14 | 791 | 6.4 | 5.65 | nmos_tt, 2 um |
 | XMfoot | 100 | 0.13 | 10 | 791 | - | 7.91 | nmos_tt, 0.13 um |
-| XM3 | 32 | 0.5 | 4 | 43.4 | 19.7 | 1.36 | nmos_tt, 0.5 um |
-| XM4 | 56 | 2 | 8 | 43.4 | 8.9 | 0.775 | pmos_tt, 2 um |
-| XM5 | 160 | 0.5 | 16 | 43.4 | 21.1 | 0.271 | pmos_tt, 0.5 um |
+| XM3 | 32 | 0.5 | 4 | 45.8 | 19.4 | 1.43 | nmos_tt, 0.5 um |
+| XM4 | 128 | 2 | 16 | 45.8 | 12.9 | 0.358 | pmos_tt, 2 um |
 | XM1r | 125 | 0.35 | 10 | 43.6 | 21.6 | 0.349 | pmos_tt, 0.5 um |
 | XM2r | 7.6 | 2.8 | 1 | 43.6 | 6.4 | 5.74 | nmos_tt, 2 um |
 | XMfootr | 5.4 | 0.13 | 1 | 43.6 | - | 8.08 | nmos_tt, 0.13 um |
 | XMrf | 1 | 10 | 1 | < 0.001 | - | - | pmos_tt, 10 um |
 | XMs1 | 0.3 | 1 | 1 | < 0.001 | - | - | nmos_tt, 1 um |
 | XMs2 | 0.15 | 1 | 1 | < 0.001 | - | - | pmos_tt, 1 um |
-| XMhold | 4 | 0.35 | 1 | 1.9 | 20.1 | 0.475 | pmos_tt, 0.5 um |
+| XMhold | 4 | 0.35 | 1 | 1.58 | 21.1 | 0.396 | pmos_tt, 0.5 um |
 | XMhold_n | 0.3 | 0.5 | 1 | < 0.001 | - | - | nmos_tt, 0.5 um |
 | XMhold_p | 0.3 | 0.5 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
 
@@ -198,15 +197,15 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 
 | device | W (um) | L (um) | fingers | current (uA) | gm/ID (1/V) | current density (uA/um) | table |
 |---|--:|--:|--:|--:|--:|--:|---|
-| XMpz | 19 | 10 | 19 | 0.00385 | - | 0.000203 | pmos_tt, 10 um |
+| XMpz | 17 | 10 | 17 | 0.00257 | - | 0.000151 | pmos_tt, 10 um |
 | XMpz_n | 2 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
-| XMpz_p | 2 | 0.13 | 1 | 0.00385 | - | 0.00193 | pmos_tt, 0.13 um |
-| XMin | 158.4 | 0.2 | 24 | 80.8 | 22.7 | 0.51 | pmos_tt, 0.13 um |
-| XMsink | 27 | 1 | 10 | 101 | 11.4 | 3.75 | nmos_tt, 1 um |
-| XMcas | 50 | 0.5 | 10 | 20.3 | 25.8 | 0.407 | nmos_tt, 0.5 um |
+| XMpz_p | 2 | 0.13 | 1 | 0.00257 | - | 0.00129 | pmos_tt, 0.13 um |
+| XMin | 158.4 | 0.2 | 24 | 82.4 | 22.6 | 0.52 | pmos_tt, 0.13 um |
+| XMsink | 27 | 1 | 10 | 103 | 11.3 | 3.81 | nmos_tt, 1 um |
+| XMcas | 50 | 0.5 | 10 | 20.4 | 25.7 | 0.407 | nmos_tt, 0.5 um |
 | XMload | 64 | 1 | 8 | 20 | 17.3 | 0.312 | pmos_tt, 1 um |
 | XMsf | 100 | 0.5 | 10 | 21.2 | 29.1 | 0.212 | nmos_tt, 0.5 um |
-| XMfsink | 40 | 2 | 8 | 21.2 | 18.0 | 0.53 | nmos_tt, 2 um |
+| XMfsink | 40 | 2 | 8 | 21.2 | 18.0 | 0.529 | nmos_tt, 2 um |
 | XMfoot | 10 | 0.5 | 2 | 21.2 | - | 2.12 | nmos_tt, 0.5 um |
 | XMfs | 5 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | XMfd | 0.5 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
@@ -215,8 +214,8 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | XMpdiode | 8 | 1 | 1 | 2.47 | 17.3 | 0.309 | pmos_tt, 1 um |
 | XMsleg | 8 | 1 | 1 | 2.57 | 17.3 | 0.321 | pmos_tt, 1 um |
 | XMsdiode | 5 | 2 | 1 | 2.57 | 18.1 | 0.513 | nmos_tt, 2 um |
-| XMcleg | 8 | 1 | 1 | 2.53 | 17.3 | 0.316 | pmos_tt, 1 um |
-| XMcdiode | 5 | 0.5 | 1 | 2.53 | 24.5 | 0.506 | nmos_tt, 0.5 um |
+| XMcleg | 8 | 1 | 1 | 2.52 | 17.3 | 0.316 | pmos_tt, 1 um |
+| XMcdiode | 5 | 0.5 | 1 | 2.52 | 24.6 | 0.505 | nmos_tt, 0.5 um |
 | XMtie | 1 | 0.5 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
 | XMnoff | 1 | 0.5 | 1 | < 0.001 | - | - | nmos_tt, 0.5 um |
 | XMpoff | 1 | 0.5 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
@@ -225,11 +224,11 @@ tools/sizing.py with `--corner=ss_cold` or `--corner=ff_hot`, and an `--out` els
 | Xshift_en.XMn1 | 1 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | Xshift_en.XMn2 | 1 | 0.13 | 1 | < 0.001 | - | - | nmos_tt, 0.13 um |
 | Xshift_en.XMp1 | 0.3 | 0.3 | 1 | < 0.001 | - | - | pmos_tt, 0.5 um |
-| Xshift_en.XMp2 | 0.3 | 0.3 | 1 | 0.00275 | - | 0.00917 | pmos_tt, 0.5 um |
-| XMin_ref | 15.2 | 0.2 | 2 | 7.86 | 22.6 | 0.517 | pmos_tt, 0.13 um |
-| XMsink_ref | 2.7 | 1 | 1 | 10.1 | 11.4 | 3.75 | nmos_tt, 1 um |
-| XMsink_switch_ref | 1.35 | 0.5 | 1 | 10.1 | - | 7.5 | nmos_tt, 0.5 um |
-| XMcas_ref | 10 | 0.5 | 2 | 2.26 | 28.0 | 0.226 | nmos_tt, 0.5 um |
+| Xshift_en.XMp2 | 0.3 | 0.3 | 1 | 0.00274 | - | 0.00912 | pmos_tt, 0.5 um |
+| XMin_ref | 15.2 | 0.2 | 2 | 8.01 | 22.5 | 0.527 | pmos_tt, 0.13 um |
+| XMsink_ref | 2.7 | 1 | 1 | 10.3 | 11.3 | 3.81 | nmos_tt, 1 um |
+| XMsink_switch_ref | 1.35 | 0.5 | 1 | 10.3 | - | 7.61 | nmos_tt, 0.5 um |
+| XMcas_ref | 10 | 0.5 | 2 | 2.27 | 27.9 | 0.227 | nmos_tt, 0.5 um |
 | XMsf_ref | 11.25 | 0.5 | 1 | 2.39 | 29.1 | 0.213 | nmos_tt, 0.5 um |
 | XMfsink_ref | 5 | 2 | 1 | 2.39 | 18.5 | 0.478 | nmos_tt, 2 um |
 | XMfoot_ref | 0.5 | 0.5 | 1 | 2.39 | - | 4.78 | nmos_tt, 0.5 um |
