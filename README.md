@@ -354,27 +354,30 @@ that failed is on the pending list.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit fabe87e took 872 s in all (14.5 min) on 8 cores, with an empty HOME, and
-ended SIGNOFF PASS for both signoff/core.toml and signoff/aarix.toml. The aarix configuration's testbenches took
-678 s and its three faults 134 s. Each time below is the wall time of one run in that sign-off (from the run
-folder's deck or command line to its log), under the load of the other runs. The same script on a clean clone of
-f53ceca, which differs only in the wording of three documents, took 917 s with the same verdicts (testbenches
-723 s, faults 134 s).
+`.ci/run` on a clean clone of commit 12e5b68 took 972 s in all (16.2 min) on 8 cores, with an empty HOME and a
+copy of shared/ beside the clone, and exited 0. signoff/core.toml ended SIGNOFF PASS and signoff/aarix.toml
+SIGNOFF OPEN, with 39 of 41 spec items passed and the two hold-window rows failing under their pending lines, and
+all three faults caught. The aarix configuration's testbenches took 814 s and its faults 119 s. Each time below
+is the wall time of one run in that sign-off (from the run folder's deck or command line to its last log), under
+the load of the other runs. The wake_strip testbench, which now carries a second channel on its own strip
+network, and the power testbench set the total.
 
 | Testbench | tt | ss_cold | ff_hot | Other runs |
 |---|---|---|---|---|
-| bias | 12 s | 17 s | 14 s | - |
-| enc | 23 s | 19 s | 24 s | - |
-| flow | 62 s | - | - | no corners |
-| hold | - | - | - | 30 samples of 2 to 4 s, ss_cold at 85 C 2 s, ff_hot at -20 C 2 s |
-| inject | 10 s | 8 s | 8 s | - |
-| inl | 37 s | 35 s | 39 s | - |
-| logic | 11 s | - | - | no corners |
-| model | 146 s | - | - | - |
-| power | 622 s | 597 s | 638 s | - |
-| psrr | 7 s | 6 s | 7 s | - |
-| pulse | 9 s | 7 s | 5 s | 30 mismatch samples of 5 to 8 s, ff_hot at 1.08 V 5 s |
-| stability | 27 s | 29 s | 33 s | - |
-| strip | 114 s | 103 s | 109 s | - |
-| wake | 170 s | 170 s | 178 s | ff_hot with vddd at 1.08 V 168 s |
-| wake_strip | 266 s | 262 s | 256 s | ss_cold at 85 C 251 s |
+| bias | 10 s | 10 s | 11 s | - |
+| enc | 21 s | 16 s | 23 s | - |
+| flow | 50 s | - | - | no corners |
+| headroom | 3 s | 2 s | 2 s | ff_hot at -20 C 2 s, ss_cold at 85 C 2 s |
+| hold | - | - | - | 30 samples and the two crossings of its rows, 1 to 3 s each |
+| inject | 11 s | 8 s | 9 s | - |
+| inl | 36 s | 30 s | 34 s | - |
+| logic | 9 s | - | - | no corners |
+| model | 115 s | - | - | - |
+| pileup | 17 s | 16 s | 20 s | - |
+| power | 472 s | 479 s | 499 s | - |
+| psrr | 12 s | 10 s | 12 s | - |
+| pulse | 5 s | 4 s | 5 s | 30 mismatch samples and ff_hot at 1.08 V, 4 to 5 s each |
+| stability | 22 s | 16 s | 25 s | - |
+| strip | 94 s | 73 s | 144 s | - |
+| wake | 122 s | 120 s | 123 s | ff_hot with vddd at 1.08 V 120 s |
+| wake_strip | 529 s | 537 s | 570 s | ss_cold at 85 C 526 s |
