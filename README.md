@@ -360,7 +360,8 @@ SIGNOFF OPEN, with 39 of 41 spec items passed and the two hold-window rows faili
 all three faults caught. The aarix configuration's testbenches took 814 s and its faults 119 s. Each time below
 is the wall time of one run in that sign-off (from the run folder's deck or command line to its last log), under
 the load of the other runs. The wake_strip testbench, which now carries a second channel on its own strip
-network, and the power testbench set the total.
+network, and the power testbench set the total. The same script on a clean clone of 180992a, which differs only
+in this section of the README, took 968 s with the same verdicts.
 
 | Testbench | tt | ss_cold | ff_hot | Other runs |
 |---|---|---|---|---|
