@@ -41,7 +41,7 @@ ss, 1.08 V, 85 C.
 | in | analog input | Detector strip; positive charge (holes) gives a positive pulse at out |
 | out | analog output | Shaped pulse into 200 fF, 7.6 mV/fC at typical |
 | out_ref | analog output | out's rest level with no signal, into 200 fF; refer the discriminator's threshold to it |
-| vcal | analog input | Calibration line; a step of 160 mV injects 4 fC through 25 fF while inject is high |
+| vcal | analog input | Calibration line, at 0 V at rest; a step of 160 mV from 0 V injects 4 fC through 25 fF while inject is high. The switch is one NMOS on vddd, so a step from a higher level injects less charge, and at the slow corners can fail the injection row. |
 | clk | digital input | 40 MHz chip clock |
 | rst_n | digital input | Asynchronous reset, active low |
 | enable | digital input | Power-pulse enable, asynchronous to clk |
@@ -167,7 +167,7 @@ commit e32e8c0, `doc/records/enc.md`).
 
 The charge gain at out is 7.60 mV/fC at tt and 7.23 to 7.74 mV/fC over the corners, with the peaking
 time between 207 and 285 ns (slow passives make it longest). A 16 fC pulse stays linear within 0.12% of
-full scale, and its gain lies 0.95 to 1.26% below the gain at 1 fC (compression, limit 2%). With Rpz set for the
+full scale, and its gain lies 0.95 to 1.26% above the gain at 1 fC (the row bounds either sign, limit 2%). With Rpz set for the
 charge amplifier's real feedback pole, a 4 fC pulse is back within 0.01% of its peak 2 us after the charge at tt
 and within 0.68% at ss_cold, where the passives are slowest, and within 0.99% over the mismatch samples of all
 three corners. A 4 fC pulse 2 us after a 16 fC pulse, with the 16 fC response subtracted, reads 0.84%, 0.67% and
