@@ -361,7 +361,9 @@ all three faults caught. The aarix configuration's testbenches took 814 s and it
 is the wall time of one run in that sign-off (from the run folder's deck or command line to its last log), under
 the load of the other runs. The wake_strip testbench, which now carries a second channel on its own strip
 network, and the power testbench set the total. The same script on a clean clone of 180992a, which differs only
-in this section of the README, took 968 s with the same verdicts.
+in this section of the README, took 968 s with the same verdicts. On a clean clone of dd1f918, which changes
+only wording in the datasheet and README, it took 877 s and exited 0 with the same verdicts: SIGNOFF PASS for
+signoff/core.toml, and for signoff/aarix.toml SIGNOFF OPEN with 39 of 41 spec items and all three faults caught.
 
 | Testbench | tt | ss_cold | ff_hot | Other runs |
 |---|---|---|---|---|
